@@ -1,0 +1,60 @@
+# switchslice build
+
+PYTHON_SYSTEM ?= /usr/bin/python3
+VENV := .venv
+PY := $(VENV)/bin/python
+CARGO ?= cargo
+SWITCHSLICE := target/release/switchslice
+APT_PACKAGES := python3-venv rsync
+
+.PHONY: all setup apt venv crate cells views test cargo-test shim-test check-lef signoff clean
+
+all: setup cells
+
+# set-up: Debian packages, the solver venv and the crate
+setup: apt venv crate
+
+apt:
+	@missing=""; for p in $(APT_PACKAGES); do dpkg -s $$p >/dev/null 2>&1 || missing="$$missing $$p"; done; \
+	if [ -n "$$missing" ]; then \
+	  echo "make: installing$$missing"; \
+	  apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq $$missing; \
+	fi
+
+venv: $(VENV)/.done
+
+$(VENV)/.done: solver/requirements.txt
+	$(PYTHON_SYSTEM) -m venv $(VENV)
+	$(PY) -m pip install --quiet --disable-pip-version-check -r solver/requirements.txt
+	touch $@
+
+crate:
+	$(CARGO) build --release --locked
+
+# cells: every view of every cell into build/
+cells: setup
+	SWITCHSLICE_PYTHON=$(PY) $(SWITCHSLICE) cells --out build
+
+# views: refresh the committed LEF and Verilog from build/
+views: cells
+	mkdir -p lef verilog
+	cp build/lef/*.lef lef/
+	cp build/verilog/*.v verilog/
+
+test: cargo-test shim-test check-lef signoff
+
+cargo-test: setup
+	$(CARGO) test --release --locked
+
+shim-test: venv
+	$(PY) -m pytest -q -p no:cacheprovider solver/tests
+
+# the crate's own LEF size and rail check, in place of signoff's size item
+check-lef: cells
+	$(SWITCHSLICE) check-lef --out build
+
+signoff: cells
+	signoff run signoff/switchslice.toml
+
+clean:
+	rm -rf build

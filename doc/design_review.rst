@@ -1,0 +1,319 @@
+Design review
+=============
+
+The plan of switchslice was reviewed twice before design work. The first
+review found ten faults, each of which changed the plan. The second review
+(issue 7) raised five cases. Cases 2, 4 and 5 were checked with
+schematic-level ngspice runs of small test circuits on the kit's device
+models, and cases 1 and 3 against the plan itself. You can repeat those
+runs with ``bash benches/review/run.sh``, and their figures are in
+``reports/review_cases.md``. Every fix and rule is stated in
+``doc/spec.rst``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 28 30
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 1
+     - high
+     - The macro ended with a tap slice, bit 8 and a tap slice. A tap slice
+       has VGND on both edges and bit 8 has VPWR on its right, so the two
+       half-rails merged into one met1 strip carrying both supplies. The
+       control column had the same short.
+     - Every group of columns between two taps is even or ends at the array
+       edge. The control column is mirrored, and mac8 ends at bit 8 with no
+       tap.
+     - The template tests in ``cargo test`` (an odd group between taps
+       fails, a 3-bit edge group passes). The rail-net rule of
+       ``switchslice check`` and LVS of array4 and mac8 will cover the
+       tiling, and are not built yet.
+   * - 2
+     - high
+     - The macro's Liberty was to be swept like a cell's. With 118 arcs and
+       about ten million sensitising side states, even one state an arc with
+       5 by 5 tables at two corners was 5,900 transients, 16 to 43 CPU-hours
+       against a 10-minute slot.
+     - One side state an arc, proposed by a static longest-path search and
+       confirmed in ngspice, 4 by 4 tables, one ngspice process a table, the
+       macro in its own configuration, and the cost of one arc measured before
+       the table size is fixed.
+     - The macro's characterisation, not built yet. Its issue will report the
+       measured time per arc and the CI wall time.
+   * - 3
+     - high
+     - Swing was judged only at ss, 100 C. A minimum nfet passing a high into
+       an equal-width restoring inverter at ss, 1.60 V reached 0.863 V at 100 C but only
+       0.761 V at -40 C, below the 0.772 V that the inverter needs.
+     - A third signoff corner, ss_n40C_1v60, swing targets stated from the
+       restoring stage's switching level at the cold slow point, and keeper
+       contention checked at ff, 1.95 V, -40 C.
+     - The corner is in ``signoff/switchslice.limits.toml``. The swing bench
+       that checks the targets is not built yet.
+   * - 4
+     - medium
+     - A 5.44 um bit pitch made the macro at least 814 um2 against 395 um2 of
+       sky130_fd_sc_hd cells, and the selector penalty could only be 1.00 or
+       0.50.
+     - A bit pitch of 12 met1 tracks, the selector penalty measured on tile
+       area and on the drawn device region, and the comparison table naming
+       which area each side uses.
+     - The template tests in ``cargo test`` check the bit pitch. The area
+       report and the comparison table are not built yet.
+   * - 5
+     - medium
+     - Via1 pads on neighbouring tracks leave 0.02 to 0.08 um against 0.14 um,
+       and mcons on neighbouring tracks break ct.2. Lone cells pass, so the
+       fault would first show in an array.
+     - Ports are met1 pads, two via1 sites of different nets lie two tracks
+       apart, and the model keeps in-cell met1 clear of the pads.
+     - The model's pad and ct.2 families, with signoff's DRC of inv_2 and
+       tapslice (signoff run in CI). The via1 site rule of
+       ``switchslice check`` and the DRC of array4 are not built yet.
+   * - 6
+     - medium
+     - A two-unit cell has substrate at both ends. Placed on an odd unit, its
+       substrate band meets the n-well band of the cell below.
+     - A cell of even height starts on an even unit, and the tiler pads with
+       a one-unit fill.
+     - The band-parity rule of ``switchslice check``, with a two-unit cell on
+       an odd unit that must fail. Not built yet.
+   * - 7
+     - medium
+     - The tiling check was to fail any well or implant edge inside a cell,
+       but the band line lies inside every unit.
+     - The legal edges are the cell borders, the band line and the implant
+       gap edges.
+     - A test cell with its n-well edge 0.005 um off the band line, in
+       ``switchslice check``. Not built yet.
+   * - 8
+     - medium
+     - The routed block held the macro netlist alone, so signoff's routed
+       check failed on row cells that mac8 does not use.
+     - A spare column with one instance of each row cell that the macro does
+       not use.
+     - signoff's routed check, once the macro and the spare column are built.
+       Not built yet.
+   * - 9
+     - medium
+     - Routes of equal length and resistance tie, and the solvers were not
+       pinned, so a new solver wheel or z3 could pick another route and
+       change the rebuilt views.
+     - Pinned solver versions, a last tie-break stage, and committed views
+       from CP-SAT only.
+     - The solvers pinned in ``solver/requirements.txt``, the tie-break
+       stage in the model, and the solver shim tests (the same model solved
+       twice gives byte-identical output, and CP-SAT and z3 agree on small
+       models).
+   * - 10
+     - medium
+     - The track grid already implies li1 and met1 line spacing, so dropping
+       either family left the optimum unchanged and the planted spacing fault
+       went uncaught.
+     - The planted fault drops the mcon spacing family (ct.2).
+     - ct.2 is its own family in the model emitter. The ``[[fault]]`` entry
+       and the test that the patched optimum differs are not built yet.
+
+The reviewers also checked the latch-up distance, which the template tests in
+``cargo test`` now cover (N = 6 passes, N = 7 fails, and an edge group reach of
+14.505 um fails). A probe after the review showed that the reversed implants of
+a tap slice met a logic cell's implants corner to corner at the band line,
+which led to the implant-free gap of the template.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 18 20 22 18
+
+   * - No.
+     - Case
+     - What was run
+     - Result
+     - Fix or rule
+     - Status
+   * - 1
+     - Nothing can carry a signal along a bit past another cell.
+     - No run. Cells use li1 and met1 along the bit, and the tiler uses met2
+       across bits.
+     - Holds.
+     - Through signals run on met3 tracks drawn by the tiler, reached by via1,
+       a met2 stub and via2, with a via2 site rule.
+     - Not built yet. The tiler comes with array4, which must wire one signal
+       past a cell, and its DRC, LVS and ``switchslice check`` cover the
+       rule.
+   * - 2
+     - Swing and keepers are worst at the skewed corners.
+     - The ``swing_nfet`` and ``swing_pfet`` decks at six corners and the
+       ``keeper`` deck at four, with a plain 1:2 test inverter.
+     - Holds in part. A passed high is worst at the kit's ``fs`` section and
+       a passed low at its ``sf`` section, 120 to 200 mV worse than ss at
+       -40 C. The test keeper's contention level is still highest at ff,
+       1.95 V.
+     - The swing bench and a keeper contention bench also run at both skewed
+       sections at 1.60 V, -40 C, under ``make test``, and keeper contention
+       also at ff, 1.95 V, -40 C.
+     - Not built yet. The swing bench comes with the pass-transistor cells.
+   * - 3
+     - The rise and fall rows cover only arcs that the vector file exercises.
+     - No run.
+     - Holds.
+     - The compare bench drives each mac8 arc, and each arc of the reference,
+       with a rising and a falling output, and fails when any arc lacks
+       either delay.
+     - Not built yet (compare bench).
+   * - 4
+     - Inputs that reach a source or drain are characterised with ideal
+       drivers.
+     - The ``mux_driver`` deck at tt, 1.80 V, 25 C, with ideal sources and
+       then minimum inverters on the data pins.
+     - Holds. The inner-node delay is 25.0 ps with ideal sources against
+       49.7 ps with inverters (ratio 1.99), and the output delay 78.5 ps
+       against 120.1 ps.
+     - Such a pin is characterised, and re-simulated by signoff through a
+       ``fixture``, behind the weakest output stage allowed to drive it. A
+       pin that drives gates only uses an ideal ramp.
+     - Not built yet (characterisation and the pass-transistor cells).
+       inv_2's only input drives gates only.
+   * - 5
+     - The plan's margin has the wrong sign for a node that a pfet passes
+       low.
+     - The ``swing_pfet`` deck.
+     - Holds. At ss, 1.60 V, -40 C the plan's sign gives +154 mV for a node
+       that fails by 154 mV.
+     - A passed high's margin is the node voltage minus its target, and a
+       passed low's margin is the target minus the node voltage.
+     - Not built yet (swing bench).
+
+Case 2 also showed that the kit's ``sf`` and ``fs`` sections are the reverse
+of what the header of ``sky130.lib.spice`` says. The header calls ``sf`` a
+slow nfet with a fast pfet, but with both devices at 0.42 by 0.15 um, 1.80 V
+and 25 C the ``sf`` section gives 214.3 uA of nfet current against 185.4 uA at
+tt, and 57.3 uA of pfet current against 75.9 uA. The review's slow-nfet,
+fast-pfet corner is therefore the kit's ``fs`` section, and the specification
+names each skewed corner by what its devices do.
+
+The locked pending list may only drop or narrow its rows, and the project may
+add rows only for signoff's own faults. The open cases are therefore carried by
+rows that are already locked:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 85
+
+   * - Case
+     - Pending rows
+   * - 1
+     - ``brief:array:array4``, ``brief:macro:mac8``
+   * - 2 and 5
+     - ``switchslice:spec:swing_margin``
+   * - 3
+     - ``brief:bench:compare``, ``mac8:*``
+   * - 4
+     - ``switchslice:liberty:*``, ``switchslice:arcs:*``
+
+Review of the changes for the second review's cases
+---------------------------------------------------
+
+One reviewer saw only ``doc/spec.rst`` and the locked limits, with the changes
+for the second review's cases and the template details fixed by the first
+cells. The reviewer checked geometry on a test GDS in KLayout and Magic and
+devices in ngspice. Each finding and what was done with it is below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 38 50
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix or status
+   * - 1
+     - high
+     - A 0.30 um met3 line over a 0.20 um via2 encloses it by 0.05 um against
+       m3.4 (0.065 um).
+     - Every via2 carries a 0.33 um met3 pad (``doc/spec.rst``). Covered by
+       DRC of array4, not built yet.
+   * - 2
+     - high
+     - A carry between mirrored copies of one cell cannot stay on one met2
+       row, and a one-row hop through met3 breaks via2.2 and m3.6.
+     - Chain inputs get two pads at mirrored tracks on one row, and a row
+       change spans two rows. Covered by ``switchslice check`` on a 4-bit
+       gcarry_1 chain, not built yet.
+   * - 3
+     - medium
+     - Via2 pads block the met2 rows beside them, so a one-unit selector
+       row with via2 on two rows runs out of rows for its controls.
+     - Via1 pads lie along the row, the via2 keep-out is widened by 0.14 um
+       in x, and the selector may take a second met3 track or two units.
+       Open until booth_sel_1 is drawn.
+   * - 4
+     - high
+     - A minimum pass device into an inv_2-sized stage misses its target:
+       a pfet-passed low by 103 mV at ss_n40C_1v60 and an nfet-passed high
+       by 86 mV with a slow nfet and fast pfet. inv_2's 10% level is 0.907 V
+       at tt, above mid-rail, which the specification had worded wrongly.
+     - The wording of inv_2 is corrected. Reduced-swing nodes get level
+       restorers sized for their own targets. Open until the swing bench and
+       the pass-transistor cells are built.
+   * - 5
+     - high
+     - inv_2 into 10 fF has a rise over fall ratio of 1.69 at tt and 2.23 at
+       ss_n40C_1v60, above the locked 1.5 for any mac8 arc that ends in it.
+     - A cell that drives a macro output uses a balanced output stage after
+       its restorer. Open until mac8 and the compare bench are built.
+   * - 6
+     - medium
+     - The corner names followed the kit's sections while the text named
+       corners by their devices.
+     - The skewed corners are named snfp_n40C_1v60 (kit section ``fs``) and
+       fnsp_n40C_1v60 (kit section ``sf``).
+   * - 7
+     - medium
+     - No locked limit holds the skewed or fast corners, so a negative margin
+       there would still end in a pass.
+     - The swing and keeper benches exit non-zero on a negative margin or on
+       contention, under ``make test``. Open until the benches are built.
+   * - 8
+     - medium
+     - A multiplicand bit reaches the pass sources of every selector row, so
+       a one-cell fixture understates the load, and a fixed driver fixes the
+       pin's slew.
+     - The fixture carries the worst fanout and the slew is swept at the
+       driver's input, and the tiling check refuses a weaker driver. Open
+       until characterisation is built.
+   * - 9
+     - low
+     - One edge through the Booth encoder can make a sum bit glitch, so the
+       50% crossing is not unique.
+     - Delay is taken at the last crossing, and both versions share one file
+       of side states. Open until the compare bench is built.
+   * - 10
+     - low
+     - The ban on met1 at rows 0 and 7 would also cut a two-unit cell across
+       its inner unit edge.
+     - The ban holds at a cell's outer unit edges only. The crate places
+       one-unit cells so far.
+   * - 11
+     - low
+     - With a control column inside a six-bit group, parity and reach would
+       count wrongly (14.96 um).
+     - The planned order puts the control column outside the taps, so the
+       case does not arise in mac8. The tiling check counts columns,
+       control columns included.
+   * - 12
+     - low
+     - Pseudo-random tie-break weights do not guarantee a unique optimum and
+       make the proof harder.
+     - Each stage's conflicts are recorded in ``reports/solver.md``. The
+       build fails with the cell's name if a stage spends its limit, as
+       intended.

@@ -1,0 +1,188 @@
+# Solver shim tests
+
+import contextlib
+import importlib.util
+import io
+import json
+import pathlib
+import subprocess
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[2]
+SOLVE = ROOT / "solver" / "solve.py"
+CASES = ROOT / "tests" / "cases" / "solver"
+
+# load the shim in-process for the quick refusal tests
+spec = importlib.util.spec_from_file_location("solve", SOLVE)
+shim = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(shim)
+
+
+def solve(model, output, *options):
+    return subprocess.run(
+        [sys.executable, str(SOLVE), str(model), "-o", str(output), *options],
+        capture_output=True,
+        text=True,
+        timeout=60,
+    )
+
+
+def refuse(model, output):
+    error = io.StringIO()
+    with contextlib.redirect_stderr(error):
+        code = shim.main([str(model), "-o", str(output)])
+    return code, error.getvalue()
+
+
+def load(path):
+    return json.loads(path.read_text(encoding="utf-8"))
+
+
+def objectives(solution):
+    return [(stage["name"], stage["objective"]) for stage in solution["stages"]]
+
+
+def test_two_stage_optimum(tmp_path):
+    print("test: two_stage has count 3, then cost 4 at x=2 y=1")
+    output = tmp_path / "two_stage.json"
+    result = solve(CASES / "two_stage.json", output)
+    assert result.returncode == 0, result.stderr
+
+    # x + y >= 3 ties every split of 3, and the cost x + 2y then takes as
+    # much x as its cap of 2 allows
+    solution = load(output)
+    assert solution["format"] == "switchslice-solution-1"
+    assert solution["cell"] == "two_stage"
+    assert solution["solver"] == "cp-sat"
+    assert [stage["status"] for stage in solution["stages"]] == ["OPTIMAL"] * 2
+    assert objectives(solution) == [("count", 3), ("cost", 4)]
+    assert solution["values"] == [2, 1]
+    assert "solve: two_stage: stage count OPTIMAL objective 3" in result.stdout
+    assert "solve: two_stage: stage cost OPTIMAL objective 4" in result.stdout
+
+
+@pytest.mark.parametrize("solver", ["cp-sat", "z3"])
+def test_infeasible_fails(tmp_path, solver):
+    print(f"test: infeasible model fails under {solver}")
+    output = tmp_path / "infeasible.json"
+    result = solve(CASES / "infeasible.json", output, "--solver", solver)
+    assert result.returncode == 1
+    assert result.stderr == "solve: infeasible: stage length ended INFEASIBLE\n"
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_conflict_limit(tmp_path):
+    print("test: market_split is OPTIMAL, then fails with --conflicts 1")
+    output = tmp_path / "market_split.json"
+    result = solve(CASES / "market_split.json", output)
+    assert result.returncode == 0, result.stderr
+    first = load(output)["stages"][0]
+    assert first["status"] == "OPTIMAL"
+    assert first["conflicts"] > 1
+
+    # spend the limit on the first stage
+    output.unlink()
+    result = solve(CASES / "market_split.json", output, "--conflicts", "1")
+    assert result.returncode == 1
+    line = result.stderr.splitlines()[0]
+    assert line in (
+        "solve: market_split: stage slack ended FEASIBLE",
+        "solve: market_split: stage slack ended UNKNOWN",
+    )
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_z3_resource_limit(tmp_path):
+    print("test: market_split fails under z3 with --conflicts 1")
+    output = tmp_path / "market_split.json"
+    options = ("--solver", "z3", "--conflicts", "1")
+    result = solve(CASES / "market_split.json", output, *options)
+    assert result.returncode == 1
+    line = result.stderr.splitlines()[0]
+    assert line == "solve: market_split: stage slack ended UNKNOWN"
+    assert list(tmp_path.iterdir()) == []
+
+
+@pytest.mark.parametrize(
+    "name, message",
+    [
+        ("garbled.json", "not valid JSON (Expecting value at line 12 column 31)"),
+        ("missing.json", "cannot read (No such file or directory)"),
+        (
+            "wrong_format.json",
+            'format is "switchslice-solution-1", not "switchslice-model-1"',
+        ),
+        ("bad_index.json", "constraint 1 refers to variable 99 of 2"),
+    ],
+)
+def test_bad_file(tmp_path, name, message):
+    print(f"test: {name} is refused")
+    model = CASES / name
+    code, error = refuse(model, tmp_path / "solution.json")
+    assert code == 2
+    assert error == f"solve: {model}: {message}\n"
+    assert list(tmp_path.iterdir()) == []
+
+
+def set_path(model, path, value):
+    record = model
+    for key in path[:-1]:
+        record = record[key]
+    record[path[-1]] = value
+
+
+@pytest.mark.parametrize(
+    "path, value, message",
+    [
+        (("seed",), True, "seed true is not an integer from 0 to 2147483647"),
+        (("conflicts",), 0, "conflicts 0 is not a positive integer"),
+        (("variables", 1, "lb"), 6, "variable 1 has lb 6 above ub 5"),
+        (
+            ("stages", 1, "terms", 0, 1),
+            1.5,
+            "stage 1 has coefficient 1.5, not a 64-bit integer",
+        ),
+        (("constraints", 0, "lb"), "3", 'constraint 0 lb "3" is neither'),
+        (("stages",), [], "stages is empty"),
+    ],
+)
+def test_bad_model(tmp_path, path, value, message):
+    print(f"test: {'.'.join(map(str, path))} = {json.dumps(value)} is refused")
+    model = load(CASES / "two_stage.json")
+    set_path(model, path, value)
+    model_path = tmp_path / "model.json"
+    model_path.write_text(json.dumps(model), encoding="utf-8")
+    code, error = refuse(model_path, tmp_path / "solution.json")
+    assert code == 2
+    assert error.startswith(f"solve: {model_path}: {message}")
+    assert len(error.splitlines()) == 1
+    assert sorted(tmp_path.iterdir()) == [model_path]
+
+
+def test_repeatable(tmp_path):
+    print("test: market_split solved twice gives the same bytes")
+    first = tmp_path / "first.json"
+    second = tmp_path / "second.json"
+    assert solve(CASES / "market_split.json", first).returncode == 0
+    assert solve(CASES / "market_split.json", second).returncode == 0
+    text = first.read_text(encoding="utf-8")
+    assert text == second.read_text(encoding="utf-8")
+    assert text == json.dumps(json.loads(text), indent=1, sort_keys=True) + "\n"
+
+
+@pytest.mark.parametrize("name", ["two_stage", "market_split"])
+def test_z3_matches_cp_sat(tmp_path, name):
+    print(f"test: {name} has the same stage optima under CP-SAT and z3")
+    cp_sat = tmp_path / "cp_sat.json"
+    z3 = tmp_path / "z3.json"
+    result = solve(CASES / f"{name}.json", cp_sat)
+    assert result.returncode == 0, result.stderr
+    result = solve(CASES / f"{name}.json", z3, "--solver", "z3")
+    assert result.returncode == 0, result.stderr
+
+    solution = load(z3)
+    assert solution["solver"] == "z3"
+    assert [stage["status"] for stage in solution["stages"]] == ["OPTIMAL"] * 2
+    assert objectives(solution) == objectives(load(cp_sat))

@@ -1,0 +1,48 @@
+// Cell registry
+
+pub mod inv_2;
+pub mod tapslice;
+
+use crate::circuit::Circuit;
+use crate::geom::Layout;
+use crate::slice::SliceSpec;
+use crate::writers::lef::Class;
+
+pub enum Recipe {
+    /// Drawn by the template alone.
+    Fixed(fn() -> Layout),
+    /// Placed and routed by the solver.
+    Solved(fn() -> SliceSpec),
+}
+
+pub struct CellDef {
+    pub name: &'static str,
+    pub circuit: fn() -> Circuit,
+    pub verilog: fn() -> String,
+    pub class: Class,
+    pub recipe: Recipe,
+}
+
+pub const CELLS: &[CellDef] = &[
+    CellDef {
+        name: "tapslice",
+        circuit: tapslice::circuit,
+        verilog: tapslice::verilog,
+        class: Class::WellTap,
+        recipe: Recipe::Fixed(tapslice::layout),
+    },
+    CellDef {
+        name: "inv_2",
+        circuit: inv_2::circuit,
+        verilog: inv_2::verilog,
+        class: Class::Core,
+        recipe: Recipe::Solved(inv_2::spec),
+    },
+];
+
+pub fn find(name: &str) -> Result<&'static CellDef, String> {
+    CELLS.iter().find(|c| c.name == name).ok_or_else(|| {
+        let names: Vec<_> = CELLS.iter().map(|c| c.name).collect();
+        format!("no cell named {name:?}; the library has {}", names.join(", "))
+    })
+}

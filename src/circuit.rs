@@ -1,0 +1,200 @@
+// Cell circuits
+
+use crate::geom::um;
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, PartialOrd, Ord)]
+pub enum Kind {
+    Nfet,
+    Pfet,
+}
+
+impl Kind {
+    pub fn model(self) -> &'static str {
+        match self {
+            Kind::Nfet => "sky130_fd_pr__nfet_01v8",
+            Kind::Pfet => "sky130_fd_pr__pfet_01v8",
+        }
+    }
+
+    /// The body terminal: every nfet sits on the substrate, every pfet on the n-well.
+    pub fn body(self) -> &'static str {
+        match self {
+            Kind::Nfet => "VNB",
+            Kind::Pfet => "VPB",
+        }
+    }
+}
+
+/// One transistor; sizes in nanometres.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Device {
+    pub name: String,
+    pub kind: Kind,
+    pub drain: String,
+    pub gate: String,
+    pub source: String,
+    pub w: i64,
+    pub l: i64,
+}
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Direction {
+    Input,
+    Output,
+    Power,
+    Ground,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Port {
+    pub name: String,
+    pub direction: Direction,
+}
+
+/// A cell's schematic: ports in order, and devices.
+#[derive(Clone, Debug, Default)]
+pub struct Circuit {
+    pub name: String,
+    pub ports: Vec<Port>,
+    pub devices: Vec<Device>,
+}
+
+impl Circuit {
+    pub fn new(name: &str) -> Circuit {
+        Circuit {
+            name: name.to_string(),
+            ..Default::default()
+        }
+    }
+
+    pub fn port(mut self, name: &str, direction: Direction) -> Circuit {
+        self.ports.push(Port {
+            name: name.to_string(),
+            direction,
+        });
+        self
+    }
+
+    pub fn device(mut self, name: &str, kind: Kind, terminals: [&str; 3], w: i64, l: i64) -> Circuit {
+        let [drain, gate, source] = terminals;
+        self.devices.push(Device {
+            name: name.to_string(),
+            kind,
+            drain: drain.to_string(),
+            gate: gate.to_string(),
+            source: source.to_string(),
+            w,
+            l,
+        });
+        self
+    }
+
+    /// Every net named by a device or a port, in first-use order.
+    pub fn nets(&self) -> Vec<String> {
+        let mut nets: Vec<String> = Vec::new();
+        let mut add = |n: &str| {
+            if !nets.iter().any(|x| x == n) {
+                nets.push(n.to_string());
+            }
+        };
+        for p in &self.ports {
+            add(&p.name);
+        }
+        for d in &self.devices {
+            add(&d.drain);
+            add(&d.gate);
+            add(&d.source);
+        }
+        nets
+    }
+
+    pub fn signal_ports(&self) -> Vec<&Port> {
+        self.ports
+            .iter()
+            .filter(|p| matches!(p.direction, Direction::Input | Direction::Output))
+            .collect()
+    }
+
+    /// Check sizes and names against the template's device rules.
+    pub fn validate(&self) -> Result<(), String> {
+        for name in ["VPWR", "VGND", "VPB", "VNB"] {
+            if !self.ports.iter().any(|p| p.name == name) {
+                return Err(format!("{}: port {name} is missing", self.name));
+            }
+        }
+        for d in &self.devices {
+            if d.w < crate::rules::TRANSISTOR_WIDTH {
+                return Err(format!("{}: {} is {} um wide, under 0.42 um", self.name, d.name, um(d.w)));
+            }
+            if d.l < crate::rules::POLY_WIDTH {
+                return Err(format!("{}: {} is {} um long, under 0.15 um", self.name, d.name, um(d.l)));
+            }
+        }
+        Ok(())
+    }
+
+    /// The SPICE schematic, with body terminals on VPB and VNB.
+    pub fn spice(&self) -> String {
+        let mut s = String::new();
+        s.push_str(&format!(
+            "* {} schematic, written by the switchslice crate from its circuit\n",
+            self.name
+        ));
+        let ports: Vec<&str> = self.ports.iter().map(|p| p.name.as_str()).collect();
+        s.push_str(&format!(".subckt {} {}\n", self.name, ports.join(" ")));
+        for d in &self.devices {
+            s.push_str(&format!(
+                "X{} {} {} {} {} {} w={} l={}\n",
+                d.name,
+                d.drain,
+                d.gate,
+                d.source,
+                d.kind.body(),
+                d.kind.model(),
+                um(d.w),
+                um(d.l)
+            ));
+        }
+        s.push_str(".ends\n");
+        s
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn inverter() -> Circuit {
+        Circuit::new("inv_t")
+            .port("A", Direction::Input)
+            .port("VGND", Direction::Ground)
+            .port("VNB", Direction::Ground)
+            .port("VPB", Direction::Power)
+            .port("VPWR", Direction::Power)
+            .port("Y", Direction::Output)
+            .device("MN0", Kind::Nfet, ["Y", "A", "VGND"], 700, 150)
+            .device("MP0", Kind::Pfet, ["Y", "A", "VPWR"], 840, 150)
+    }
+
+    #[test]
+    fn prints_bodies_on_vpb_and_vnb() {
+        let s = inverter().spice();
+        assert!(s.contains(".subckt inv_t A VGND VNB VPB VPWR Y\n"));
+        assert!(s.contains("XMN0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.7 l=0.15\n"));
+        assert!(s.contains("XMP0 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15\n"));
+    }
+
+    #[test]
+    fn refuses_small_devices_and_missing_bodies() {
+        let mut c = inverter();
+        assert!(c.validate().is_ok());
+        c.devices[0].w = 415;
+        assert!(c.validate().unwrap_err().contains("under 0.42"));
+        let mut c = inverter();
+        c.devices[1].l = 145;
+        assert!(c.validate().unwrap_err().contains("under 0.15"));
+        let mut c = inverter();
+        c.ports.retain(|p| p.name != "VPB");
+        assert!(c.validate().unwrap_err().contains("VPB"));
+    }
+}

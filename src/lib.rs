@@ -1,0 +1,12 @@
+// switchslice crate
+
+pub mod build;
+pub mod cells;
+pub mod circuit;
+pub mod geom;
+pub mod lefcheck;
+pub mod model;
+pub mod rules;
+pub mod slice;
+pub mod template;
+pub mod writers;

@@ -1,0 +1,81 @@
+// switchslice command
+
+use std::path::PathBuf;
+use std::process::ExitCode;
+use switchslice::build::{build_cell, Solver};
+use switchslice::cells;
+
+const USAGE: &str = "usage: switchslice cell NAME [--out DIR] [--solver cp-sat|z3]
+       switchslice cells [--out DIR]
+       switchslice model NAME
+       switchslice check-lef [--out DIR]
+       switchslice list";
+
+fn run(args: &[String]) -> Result<(), String> {
+    let mut out = PathBuf::from("build");
+    let mut solver = Solver::from_env();
+    let mut words = Vec::new();
+    let mut i = 0;
+    while i < args.len() {
+        match args[i].as_str() {
+            "--out" => {
+                out = PathBuf::from(args.get(i + 1).ok_or("--out needs a folder")?);
+                i += 1;
+            }
+            "--solver" => {
+                let engine = args.get(i + 1).ok_or("--solver needs cp-sat or z3")?;
+                if engine != "cp-sat" && engine != "z3" {
+                    return Err(format!("unknown solver {engine:?}; use cp-sat or z3"));
+                }
+                solver.engine = engine.clone();
+                i += 1;
+            }
+            word if word.starts_with("--") => return Err(format!("unknown option {word}\n{USAGE}")),
+            word => words.push(word.to_string()),
+        }
+        i += 1;
+    }
+    match words.iter().map(String::as_str).collect::<Vec<_>>().as_slice() {
+        ["cell", name] => {
+            let def = cells::find(name)?;
+            build_cell(def, &out, &solver)?;
+            println!("switchslice: {name}: views written to {}", out.display());
+            Ok(())
+        }
+        ["cells"] => {
+            for def in cells::CELLS {
+                build_cell(def, &out, &solver)?;
+                println!("switchslice: {}: views written to {}", def.name, out.display());
+            }
+            Ok(())
+        }
+        ["model", name] => {
+            let def = cells::find(name)?;
+            let text = switchslice::build::model_json(def)?;
+            print!("{text}");
+            Ok(())
+        }
+        ["check-lef"] => {
+            let names: Vec<&str> = cells::CELLS.iter().map(|c| c.name).collect();
+            switchslice::lefcheck::check_build(&out, &names)
+        }
+        ["list"] => {
+            for def in cells::CELLS {
+                println!("{}", def.name);
+            }
+            Ok(())
+        }
+        _ => Err(USAGE.to_string()),
+    }
+}
+
+fn main() -> ExitCode {
+    let args: Vec<String> = std::env::args().skip(1).collect();
+    match run(&args) {
+        Ok(()) => ExitCode::SUCCESS,
+        Err(e) => {
+            eprintln!("switchslice: {e}");
+            ExitCode::FAILURE
+        }
+    }
+}

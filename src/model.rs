@@ -1,0 +1,230 @@
+// Integer model writer
+
+use serde::{Deserialize, Serialize};
+use serde_json::json;
+use std::collections::HashMap;
+
+pub type Terms = Vec<(usize, i64)>;
+
+#[derive(Clone, Debug)]
+struct Var {
+    name: String,
+    lb: i64,
+    ub: i64,
+}
+
+#[derive(Clone, Debug)]
+struct Constraint {
+    name: String,
+    terms: Terms,
+    lb: Option<i64>,
+    ub: Option<i64>,
+}
+
+/// A pure integer linear model, solved in stages by `solver/solve.py`.
+#[derive(Clone, Debug, Default)]
+pub struct Model {
+    pub cell: String,
+    pub seed: i64,
+    pub conflicts: i64,
+    vars: Vec<Var>,
+    index: HashMap<String, usize>,
+    constraints: Vec<Constraint>,
+    stages: Vec<(String, Terms)>,
+}
+
+impl Model {
+    pub fn new(cell: &str, seed: i64, conflicts: i64) -> Model {
+        Model {
+            cell: cell.to_string(),
+            seed,
+            conflicts,
+            ..Default::default()
+        }
+    }
+
+    pub fn int(&mut self, name: String, lb: i64, ub: i64) -> usize {
+        assert!(!self.index.contains_key(&name), "variable {name} declared twice");
+        let id = self.vars.len();
+        self.index.insert(name.clone(), id);
+        self.vars.push(Var { name, lb, ub });
+        id
+    }
+
+    pub fn boolean(&mut self, name: String) -> usize {
+        self.int(name, 0, 1)
+    }
+
+    pub fn get(&self, name: &str) -> Option<usize> {
+        self.index.get(name).copied()
+    }
+
+    pub fn name(&self, id: usize) -> &str {
+        &self.vars[id].name
+    }
+
+    pub fn len(&self) -> usize {
+        self.vars.len()
+    }
+
+    pub fn is_empty(&self) -> bool {
+        self.vars.is_empty()
+    }
+
+    pub fn constrain(&mut self, name: &str, terms: Terms, lb: Option<i64>, ub: Option<i64>) {
+        let mut merged: Vec<(usize, i64)> = Vec::new();
+        for (v, c) in terms {
+            match merged.iter_mut().find(|(w, _)| *w == v) {
+                Some(t) => t.1 += c,
+                None => merged.push((v, c)),
+            }
+        }
+        merged.retain(|t| t.1 != 0);
+        self.constraints.push(Constraint {
+            name: name.to_string(),
+            terms: merged,
+            lb,
+            ub,
+        });
+    }
+
+    pub fn le(&mut self, name: &str, terms: Terms, ub: i64) {
+        self.constrain(name, terms, None, Some(ub));
+    }
+
+    pub fn ge(&mut self, name: &str, terms: Terms, lb: i64) {
+        self.constrain(name, terms, Some(lb), None);
+    }
+
+    pub fn eq(&mut self, name: &str, terms: Terms, value: i64) {
+        self.constrain(name, terms, Some(value), Some(value));
+    }
+
+    /// `a <= b` for two variables.
+    pub fn implies(&mut self, name: &str, a: usize, b: usize) {
+        self.le(name, vec![(a, 1), (b, -1)], 0);
+    }
+
+    pub fn stage(&mut self, name: &str, terms: Terms) {
+        self.stages.push((name.to_string(), terms));
+    }
+
+    pub fn constraint_count(&self) -> usize {
+        self.constraints.len()
+    }
+
+    pub fn to_json(&self) -> String {
+        let vars: Vec<_> = self
+            .vars
+            .iter()
+            .map(|v| json!({"name": v.name, "lb": v.lb, "ub": v.ub}))
+            .collect();
+        let cons: Vec<_> = self
+            .constraints
+            .iter()
+            .map(|c| {
+                let terms: Vec<_> = c.terms.iter().map(|(v, k)| json!([v, k])).collect();
+                json!({"name": c.name, "terms": terms, "lb": c.lb, "ub": c.ub})
+            })
+            .collect();
+        let stages: Vec<_> = self
+            .stages
+            .iter()
+            .map(|(n, t)| {
+                let terms: Vec<_> = t.iter().map(|(v, k)| json!([v, k])).collect();
+                json!({"name": n, "terms": terms})
+            })
+            .collect();
+        let doc = json!({
+            "format": "switchslice-model-1",
+            "cell": self.cell,
+            "seed": self.seed,
+            "conflicts": self.conflicts,
+            "variables": vars,
+            "constraints": cons,
+            "stages": stages,
+        });
+        let mut s = serde_json::to_string(&doc).expect("model serialises");
+        s.push('\n');
+        s
+    }
+}
+
+#[derive(Clone, Debug, Deserialize, Serialize, PartialEq)]
+pub struct StageResult {
+    pub name: String,
+    pub status: String,
+    pub objective: i64,
+    pub conflicts: i64,
+}
+
+#[derive(Clone, Debug, Deserialize, Serialize)]
+pub struct Solution {
+    pub format: String,
+    pub cell: String,
+    pub solver: String,
+    pub stages: Vec<StageResult>,
+    pub values: Vec<i64>,
+}
+
+impl Solution {
+    /// Read a solution and check that it answers this model.
+    pub fn parse(text: &str, model: &Model) -> Result<Solution, String> {
+        let s: Solution = serde_json::from_str(text).map_err(|e| format!("solution of {}: {e}", model.cell))?;
+        if s.format != "switchslice-solution-1" {
+            return Err(format!("solution of {}: format {:?}", model.cell, s.format));
+        }
+        if s.cell != model.cell {
+            return Err(format!("solution names cell {}, not {}", s.cell, model.cell));
+        }
+        if s.values.len() != model.len() {
+            return Err(format!(
+                "solution of {} has {} values for {} variables",
+                model.cell,
+                s.values.len(),
+                model.len()
+            ));
+        }
+        if s.stages.len() != model.stages.len() || s.stages.iter().any(|st| st.status != "OPTIMAL") {
+            return Err(format!("solution of {} does not hold every stage at OPTIMAL", model.cell));
+        }
+        Ok(s)
+    }
+
+    pub fn value(&self, model: &Model, name: &str) -> i64 {
+        model.get(name).map(|i| self.values[i]).unwrap_or(0)
+    }
+
+    pub fn is_set(&self, model: &Model, name: &str) -> bool {
+        self.value(model, name) != 0
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn writes_merged_terms() {
+        let mut m = Model::new("probe", 1, 1000);
+        let a = m.boolean("a".into());
+        let b = m.boolean("b".into());
+        m.le("ab", vec![(a, 1), (b, 1), (a, 1), (b, -1)], 1);
+        m.stage("length", vec![(a, 3)]);
+        let j: serde_json::Value = serde_json::from_str(&m.to_json()).unwrap();
+        assert_eq!(j["constraints"][0]["terms"], json!([[0, 2]]));
+        assert_eq!(j["constraints"][0]["lb"], serde_json::Value::Null);
+        assert_eq!(j["stages"][0]["name"], "length");
+    }
+
+    #[test]
+    fn refuses_a_short_solution() {
+        let mut m = Model::new("probe", 1, 1000);
+        m.boolean("a".into());
+        m.stage("length", vec![]);
+        let text = r#"{"format":"switchslice-solution-1","cell":"probe","solver":"cp-sat","stages":[{"name":"length","status":"OPTIMAL","objective":0,"conflicts":0}],"values":[]}"#;
+        assert!(Solution::parse(text, &m).unwrap_err().contains("0 values for 1"));
+        let wrong = text.replace("\"probe\"", "\"other\"");
+        assert!(Solution::parse(&wrong, &m).is_err());
+    }
+}

@@ -1,0 +1,5 @@
+// View writers
+
+pub mod gds;
+pub mod lef;
+pub mod mag;
