@@ -7,7 +7,7 @@ CARGO ?= cargo
 SWITCHSLICE := target/release/switchslice
 APT_PACKAGES := python3-venv rsync
 
-.PHONY: all setup apt venv crate cells views test cargo-test shim-test check-lef signoff clean
+.PHONY: all setup apt venv crate cells views test cargo-test shim-test check-lef mag-test signoff clean
 
 all: setup cells
 
@@ -41,7 +41,7 @@ views: cells
 	cp build/lef/*.lef lef/
 	cp build/verilog/*.v verilog/
 
-test: cargo-test shim-test check-lef signoff
+test: cargo-test shim-test check-lef mag-test signoff
 
 cargo-test: setup
 	$(CARGO) test --release --locked
@@ -52,6 +52,10 @@ shim-test: venv
 # the crate's own LEF size and rail check, in place of signoff's size item
 check-lef: cells
 	$(SWITCHSLICE) check-lef --out build
+
+# every .mag read by Magic gives back the crate's GDS
+mag-test: cells
+	$${PYTHON_EXE:-/opt/eda/bin/python3} tests/mag_roundtrip.py $$($(SWITCHSLICE) list)
 
 signoff: cells
 	signoff run signoff/switchslice.toml

@@ -74,8 +74,8 @@ First review
        fault would first show in an array.
      - Ports are met1 pads, two via1 sites of different nets lie two tracks
        apart, and the model keeps in-cell met1 clear of the pads.
-     - The model's pad and ct.2 families, with signoff's DRC of inv_2 and
-       tapslice (signoff run in CI). The via1 site rule of
+     - The model's pad and ct.2 families, with signoff's drc and abutment of
+       inv_2 and tapslice, which pass in ``make test``. The via1 site rule of
        ``switchslice check`` and the DRC of array4 are not built yet.
    * - 6
      - medium
@@ -111,7 +111,8 @@ First review
      - The solvers pinned in ``solver/requirements.txt``, the tie-break
        stage in the model, and the solver shim tests (the same model solved
        twice gives byte-identical output, and CP-SAT and z3 agree on small
-       models).
+       models). signoff's rebuilt check compares the committed LEF and
+       Verilog of inv_2 with the views CI solves again.
    * - 10
      - medium
      - The track grid already implies li1 and met1 line spacing, so dropping

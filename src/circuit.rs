@@ -165,21 +165,13 @@ mod tests {
     use super::*;
 
     fn inverter() -> Circuit {
-        Circuit::new("inv_t")
-            .port("A", Direction::Input)
-            .port("VGND", Direction::Ground)
-            .port("VNB", Direction::Ground)
-            .port("VPB", Direction::Power)
-            .port("VPWR", Direction::Power)
-            .port("Y", Direction::Output)
-            .device("MN0", Kind::Nfet, ["Y", "A", "VGND"], 700, 150)
-            .device("MP0", Kind::Pfet, ["Y", "A", "VPWR"], 840, 150)
+        crate::cells::inv_2::circuit()
     }
 
     #[test]
     fn prints_bodies_on_vpb_and_vnb() {
         let s = inverter().spice();
-        assert!(s.contains(".subckt inv_t A VGND VNB VPB VPWR Y\n"));
+        assert!(s.contains(".subckt inv_2 A VGND VNB VPB VPWR Y\n"));
         assert!(s.contains("XMN0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.7 l=0.15\n"));
         assert!(s.contains("XMP0 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15\n"));
     }

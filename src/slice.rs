@@ -646,7 +646,9 @@ fn met1_pad_spacing(m: &mut Model, nets: &[String], pad: &BTreeMap<Vertex, usize
     for (&v, &pv) in pad {
         let (k, j) = v;
         for w in [(k + 1, j), (k, j + 1)] {
-            let Some(&pw) = pad.get(&w) else { continue };
+            if !pad.contains_key(&w) {
+                continue;
+            }
             let qv = sum(m, nets.iter().map(|n| port(v, n)).collect());
             let qw = sum(m, nets.iter().map(|n| port(w, n)).collect());
             let cv = sum(m, nets.iter().map(|n| mcon(v, n)).collect());
@@ -661,7 +663,6 @@ fn met1_pad_spacing(m: &mut Model, nets: &[String], pad: &BTreeMap<Vertex, usize
                 t.extend(x.iter().map(|(i, _)| (*i, -1)));
                 m.le("m1_port_mcon", t, 1);
             }
-            let _ = (pv, pw);
         }
         for w in [(k + 1, j + 1), (k + 1, j - 1)] {
             if let Some(&pw) = pad.get(&w) {

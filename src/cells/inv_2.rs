@@ -36,7 +36,7 @@ pub fn spec() -> SliceSpec {
 }
 
 pub fn verilog() -> String {
-    "// inv_2 model, written apart from its circuit\n\
+    "// inv_2 model, written by the switchslice crate; the function is written apart from the circuit\n\
      `timescale 1ns / 1ps\n\
      `celldefine\n\
      module inv_2 (A, VGND, VNB, VPB, VPWR, Y);\n  input A;\n  inout VGND;\n  inout VNB;\n  inout VPB;\n  inout VPWR;\n  output Y;\n\n  assign Y = ~A;\nendmodule\n\

@@ -12,7 +12,7 @@ pub fn circuit() -> Circuit {
 }
 
 pub fn verilog() -> String {
-    "// tapslice model, written apart from its circuit\n\
+    "// tapslice model, written by the switchslice crate; it has no function\n\
      `timescale 1ns / 1ps\n\
      `celldefine\n\
      module tapslice (VGND, VPWR);\n  inout VGND;\n  inout VPWR;\nendmodule\n\
@@ -52,8 +52,9 @@ pub fn layout() -> Layout {
     // n-tap under a li1 strip that keeps clear of the neighbours' rail contacts
     let ny = row_y(NTAP_ROW);
     let ntap_bottom = PDIFF_BOTTOM_MIN;
+    // the n-well may end at either side edge, at the end of a row
     let ntap_top = UNIT - NTAP_IN_NWELL;
-    l.add(Layer::Tap, Rect::new(inset, ntap_bottom, w - inset, ntap_top));
+    l.add(Layer::Tap, Rect::new(NTAP_IN_NWELL, ntap_bottom, w - NTAP_IN_NWELL, ntap_top));
     let half = MET1_PITCH / 2;
     for x in [centre - half, centre + half] {
         l.add(Layer::Licon, Rect::centred(x, ny, LICON_SIZE, LICON_SIZE));
@@ -97,5 +98,6 @@ mod tests {
         }
         let ntap = l.rects(Layer::Tap).iter().max_by_key(|r| r.y1).unwrap();
         assert!(UNIT - ntap.y1 >= NTAP_IN_NWELL);
+        assert!(ntap.x0 >= NTAP_IN_NWELL && TAP_WIDTH - ntap.x1 >= NTAP_IN_NWELL);
     }
 }
