@@ -55,6 +55,7 @@ check-lef: cells
 
 # every .mag read by Magic gives back the crate's GDS
 mag-test: cells
+	$${PYTHON_EXE:-/opt/eda/bin/python3} tests/test_mag_roundtrip.py
 	$${PYTHON_EXE:-/opt/eda/bin/python3} tests/mag_roundtrip.py $$($(SWITCHSLICE) list)
 
 signoff: cells

@@ -45,6 +45,14 @@ What was tried on inv_2, each with the length stage held at its optimum:
 | Balance with a 52 ohm band | balance OPTIMAL at once |
 | Occupancy variables in the tie-break | tie-break OPTIMAL in 220 s; without them 57 s (before met1 left rows 0 and 7) |
 
+## CI
+
+`.ci/run` on a clean clone of commit 7f79af9 (empty HOME, with `shared/`
+beside it) ended with SIGNOFF OPEN and exit 0 after 515 s of wall time, of
+which the inv_2 solve was the largest part. Its solver log shows the same
+conflict counts as the table above (1,499, 0 and 2,214), from a venv on
+Debian's Python 3.13 where the development run used Python 3.11.
+
 The z3 cross-check (`--solver z3`) agrees with CP-SAT on the shim's small test
 models. It was not run on inv_2, whose model is far beyond what z3 proves in a
 useful time.
