@@ -572,7 +572,8 @@ pub fn emit(spec: &SliceSpec) -> Result<Emitted, String> {
                         at.into_iter().map(|(v, t)| (v, Some(t))).collect()
                     }
                 };
-                let same = terminals.iter_mut().find(|(_, a)| a.iter().all(|x| x.1.is_none()) && *a == at && at.iter().all(|x| x.1.is_none()));
+                let is_fixed = at.iter().all(|x| x.1.is_none());
+                let same = terminals.iter_mut().find(|(_, a)| is_fixed && *a == at);
                 match same {
                     Some((labels, _)) => labels.push(label),
                     None => terminals.push((vec![label], at)),

@@ -51,7 +51,8 @@ What was tried on inv_2, each with the length stage held at its optimum:
 beside it) ended with SIGNOFF OPEN and exit 0 after 515 s of wall time, of
 which the inv_2 solve was the largest part. Its solver log shows the same
 conflict counts as the table above (1,499, 0 and 2,214), from a venv on
-Debian's Python 3.13 where the development run used Python 3.11.
+Debian's Python 3.13 where the development run used Python 3.11. The run of
+commit c996915 took 484 s with the same counts.
 
 The z3 cross-check (`--solver z3`) agrees with CP-SAT on the shim's small test
 models. It was not run on inv_2, whose model is far beyond what z3 proves in a
