@@ -162,15 +162,9 @@ impl Circuit {
 
 #[cfg(test)]
 mod tests {
-    use super::*;
-
-    fn inverter() -> Circuit {
-        crate::cells::inv_2::circuit()
-    }
-
     #[test]
     fn prints_bodies_on_vpb_and_vnb() {
-        let s = inverter().spice();
+        let s = crate::cells::inv_2::circuit().spice();
         assert!(s.contains(".subckt inv_2 A VGND VNB VPB VPWR Y\n"));
         assert!(s.contains("XMN0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.7 l=0.15\n"));
         assert!(s.contains("XMP0 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15\n"));
@@ -178,14 +172,14 @@ mod tests {
 
     #[test]
     fn refuses_small_devices_and_missing_bodies() {
-        let mut c = inverter();
+        let mut c = crate::cells::inv_2::circuit();
         assert!(c.validate().is_ok());
         c.devices[0].w = 415;
         assert!(c.validate().unwrap_err().contains("under 0.42"));
-        let mut c = inverter();
+        let mut c = crate::cells::inv_2::circuit();
         c.devices[1].l = 145;
         assert!(c.validate().unwrap_err().contains("under 0.15"));
-        let mut c = inverter();
+        let mut c = crate::cells::inv_2::circuit();
         c.ports.retain(|p| p.name != "VPB");
         assert!(c.validate().unwrap_err().contains("VPB"));
     }
