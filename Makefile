@@ -5,9 +5,10 @@ VENV := .venv
 PY := $(VENV)/bin/python
 CARGO ?= cargo
 SWITCHSLICE := target/release/switchslice
+JOBS ?= $(shell nproc)
 APT_PACKAGES := python3-venv rsync
 
-.PHONY: all setup apt venv crate cells views test cargo-test shim-test check-lef mag-test signoff clean
+.PHONY: all setup apt venv crate cells slices views test cargo-test shim-test bench-solver check-lef mag-test signoff signoff-slices clean
 
 all: setup cells
 
@@ -33,7 +34,12 @@ crate:
 
 # cells: every view of every cell into build/
 cells: setup
-	SWITCHSLICE_PYTHON=$(PY) $(SWITCHSLICE) cells --out build
+	SWITCHSLICE_PYTHON=$(PY) $(SWITCHSLICE) cells --out build --jobs $(JOBS)
+
+# slices: the two-unit test circuit with a tap slice, apart from the library's views
+slices: setup
+	SWITCHSLICE_PYTHON=$(PY) $(SWITCHSLICE) cell tapslice --out build/slices
+	SWITCHSLICE_PYTHON=$(PY) $(SWITCHSLICE) case tests/cases/slices/twounit_inv.json --out build/slices
 
 # views: refresh the committed LEF and Verilog from build/
 views: cells
@@ -41,7 +47,8 @@ views: cells
 	cp build/lef/*.lef lef/
 	cp build/verilog/*.v verilog/
 
-test: cargo-test shim-test check-lef mag-test signoff
+# the library's own signoff runs last, because CI reads its verdict from the last line
+test: cargo-test shim-test check-lef mag-test signoff-slices signoff
 
 cargo-test: setup
 	$(CARGO) test --release --locked
@@ -49,14 +56,22 @@ cargo-test: setup
 shim-test: venv
 	$(PY) -m pytest -q -p no:cacheprovider solver/tests
 
+# solver bench: the bench cases against the committed conflict figure
+bench-solver: setup
+	$(PY) solver/bench.py --crate $(SWITCHSLICE)
+
 # the crate's own LEF size and rail check, in place of signoff's size item
 check-lef: cells
 	$(SWITCHSLICE) check-lef --out build
 
 # every .mag read by Magic gives back the crate's GDS
 mag-test: cells
-	$${PYTHON_EXE:-/opt/eda/bin/python3} tests/test_mag_roundtrip.py
-	$${PYTHON_EXE:-/opt/eda/bin/python3} tests/mag_roundtrip.py $$($(SWITCHSLICE) list)
+	$${PYTHON_EXE:-python3} tests/test_mag_roundtrip.py
+	$${PYTHON_EXE:-python3} tests/mag_roundtrip.py $$($(SWITCHSLICE) list)
+
+# drc, lvs and abutment of the two-unit test circuit; a failed check fails the run
+signoff-slices: slices
+	signoff run signoff/slicetest.toml --only drc,lvs,abutment
 
 signoff: cells
 	signoff run signoff/switchslice.toml

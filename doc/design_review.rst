@@ -106,13 +106,17 @@ First review
      - Routes of equal length and resistance tie, and the solvers were not
        pinned, so a new solver wheel or z3 could pick another route and
        change the rebuilt views.
-     - Pinned solver versions, a last tie-break stage, and committed views
-       from CP-SAT only.
-     - The solvers pinned in ``solver/requirements.txt``, the tie-break
-       stage in the model, and the solver shim tests (the same model solved
-       twice gives byte-identical output, and CP-SAT and z3 agree on small
-       models). signoff's rebuilt check compares the committed LEF and
-       Verilog of inv_2 with the views CI solves again.
+     - Pinned solver versions, one solver worker with a fixed seed, and
+       committed views from CP-SAT only. The tie-break stage was dropped with
+       the generator change, because it cost more than the stages before it
+       (2,214 conflicts against 1,499 on inv_2).
+     - The solvers pinned in ``solver/requirements.txt``, the solver shim
+       tests (the same model solved twice gives byte-identical output, and
+       CP-SAT and z3 agree on small models), and the test in
+       ``tests/cli.rs`` that builds the library with one job and with eight
+       and compares every view byte for byte. signoff's rebuilt check
+       compares the committed LEF and Verilog of inv_2 with the views CI
+       solves again.
    * - 10
      - medium
      - The track grid already implies li1 and met1 line spacing, so dropping
@@ -127,6 +131,182 @@ The reviewers also checked the latch-up distance, which the template tests in
 14.505 um fails). A probe after the review showed that the reversed implants of
 a tap slice met a logic cell's implants corner to corner at the band line,
 which led to the implant-free gap of the template.
+
+Review of the generator change
+------------------------------
+
+The first generator solved inv_2 in 7 min 18 s, so the generator part of the
+plan was changed and reviewed once more (findings 11 to 15). The rules that
+came of it are in ``doc/spec.rst`` (cell generator), and the measurements in
+``reports/solver.md``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 28 30
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 11
+     - high
+     - A two-unit cell built from unit models joined by a routing model could
+       be refused although it routes: a jumper on the wrong rows of unit 0
+       left too few ways across the inner edge for a third net.
+     - One model for the whole cell, one or two units tall, with the inner
+       edge rows open to met1, mcons and ports.
+     - The grid tests in ``cargo test`` (rows of a mirrored unit, inner rows
+       open, rail contact rows). The two-unit test circuit
+       ``tests/cases/slices/twounit_buf.json`` under signoff's drc, lvs and
+       abutment (``make signoff-slices``, run by ``make test``).
+   * - 12
+     - high
+     - Two units solved apart each put a gate of a crossing net on the track
+       that suited them, and the join cost 1,702 over the cell's optimum while
+       every stage said OPTIMAL. Balance paths split between models.
+     - As 11. Balance paths are taken over the whole cell.
+     - As 11. The length objective and the balance paths are single sums over
+       the whole cell's model.
+   * - 13
+     - high
+     - Trying k - 1 units first asked the solver to refute up to 147,456
+       placement pairs, in a build that accepted only INFEASIBLE.
+     - The cell module names the height. The crate refuses a height whose
+       bands cannot hold the fingers, counted by diffusion runs, before any
+       model is written. Where the count does not rule out k - 1 units, the
+       benchmark solves that model and records its INFEASIBLE proof.
+     - ``min_units`` tests in ``cargo test`` (count, widths, shared sites),
+       the CLI test that a one-unit xor2x_1 fails before any model, and the
+       one-unit-fewer column of ``make bench-solver``. Both two-unit
+       benchmark circuits are ruled out at one unit by the count, so no proof
+       was needed yet.
+   * - 14
+     - high
+     - A limit of 2,000,000 conflicts a stage at about 8.5 conflicts a second
+       ran into CI's clock with no cell or stage named.
+     - Each stage's limit is four times its benchmark count, written in the
+       model from the count the cell module states.
+     - The CLI test in which inv_1's length stage, one thousandth of work
+       short of its benchmark work, fails with the cell and the stage, and
+       one thousandth over it closes. ``make bench-solver`` fails when the
+       total conflict count passes the committed figure. The limit is on
+       CP-SAT's deterministic time, not on conflicts (finding 16 below).
+   * - 15
+     - medium
+     - Through the wheel's linear solver a gap-stopped SCIP solve came back
+       OPTIMAL, and HiGHS takes no thread count or count limit.
+     - CP-SAT only. The shim offers CP-SAT and, for cross-checks, z3; SCIP
+       and HiGHS are not used.
+     - The shim's ``--solver`` choices (``cp-sat``, ``z3``), which its tests
+       hold. No SCIP path exists to test.
+
+Review of the formulation
+-------------------------
+
+One reviewer saw only ``doc/spec.rst`` and the changed generator plan of this
+issue (trees, core search, held balance stage, no tie-break, runs, limits) and
+tested seven findings with small CP-SAT and Python experiments. The findings
+are numbered on from the review of the generator change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 38 50
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix or status
+   * - 16
+     - high
+     - CP-SAT applies ``max_number_of_conflicts`` to each inner SAT search
+       apart, so a stage can pass far beyond its limit (tested: a core search
+       closed at 79,036 conflicts under a limit of 7,903). inv_1's length stage
+       closed at 387 conflicts under a limit of 386.
+     - Fixed. Each stage's limit is CP-SAT's deterministic time in
+       thousandths, which bounds the whole stage and repeats with one worker
+       (inv_2 and inv_1 gave the same work twice). Conflict counts are still
+       reported. Covered by the CLI limit test.
+   * - 17
+     - high
+     - Without a tie-break stage, an equally good layout can come out after a
+       change of emission order, of OR-Tools or of platform, and the rebuilt
+       check then fails (tested: 8 layouts from 12 solves of shuffled models).
+     - Not changed. The emitter writes the model in a fixed order (ordered
+       maps and vectors, no hash-map walk), the solver is pinned, and CI
+       builds on the machine that wrote the committed views. A new wheel
+       that moves wires shows as a failed rebuilt check, which names the
+       view. The tie-break cost more than the stages before it, so it
+       stays out as the issue allows.
+   * - 18
+     - high
+     - Free placement cannot be built with the plan's own figures: inv_2
+       with free fingers and both two-unit benchmark circuits are not proved,
+       so ``make bench-solver`` fails.
+     - Open. Cell modules fix their fingers by hints until placement is
+       enumerated apart from routing, as the reviewer proposes. The open
+       figures are listed in ``reports/solver.md``. mux2p_1's figure is with
+       free placement and no hint.
+   * - 19
+     - high
+     - The plan's text could be read to charge an empty slot for the one run
+       that each unit's band holds, which would refuse two-unit cells that fit
+       (308 of 2,775 fitting sets in a test).
+     - Holds for the text only. ``min_units`` already counts
+       F + max(0, R - k) <= 4 k, the form the reviewer found exact, and
+       ``doc/spec.rst`` now says so.
+   * - 20
+     - medium
+     - Ordering interchangeable fingers can cut the balance optimum when the
+       balance stage names one of them, and contradicts a hint on one.
+     - Fixed. Fingers with a hint or a balance path are not ordered.
+   * - 21
+     - medium
+     - Holding the other nets makes the balance optimum conditional on the
+       length stage's placement and ports.
+     - Stated in ``doc/spec.rst``: the least mismatch for the length stage's
+       placement, ports and held nets.
+   * - 22
+     - medium
+     - A path's first vertex is not defined if a terminal's strip can be
+       entered twice.
+     - Holds already. Every strip and gate pad edge is a forced wire, and no
+       vertex has two parents, so only one vertex of a terminal can have a
+       parent outside it.
+   * - 23
+     - medium
+     - A benchmark count of 0 gives a limit of 4, which a solver update that
+       needs a little more fails. The library's own cells are not in the
+       benchmark.
+     - Fixed in part. The limit is four times the benchmark work or four
+       times 100, whichever is more. The library's cells are solved with
+       their limits by every ``make``, which fails a regressed stage; the
+       benchmark does not solve them.
+   * - 24
+     - medium
+     - Choosing the formulation and search by whether every finger is fixed is
+       a sharp switch, and one mux2p_1 comparison changed flows and search
+       together.
+     - Open. The rule stays, with the measurements that chose it in
+       ``reports/solver.md``, which hold each change apart.
+   * - 25
+     - low
+     - The specification's run rule lacked one run a connected group.
+     - Fixed in ``doc/spec.rst``; the code already had it.
+   * - 26
+     - low
+     - Whole-ohm weights counted a met1 edge as 0 and misordered small
+       mismatches.
+     - Fixed. Weights are in tenths of an ohm (li1 256, mcon 93, met1 3).
+   * - 27
+     - low
+     - The specification named ``src/slice.rs``, which is now a folder.
+     - Fixed.
+
+The reviewer found sound: the tree form against exact Steiner trees on 40
+small grids and 14 two-layer grids with the pad rules, the no-dangling rule,
+the run count in one unit (exact over 3,039 random finger sets), and the
+repeatability of one solve on one machine.
 
 Second review
 -------------

@@ -11,32 +11,45 @@ Model
 .. code-block:: json
 
    {
-     "format": "switchslice-model-1",
+     "format": "switchslice-model-2",
      "cell": "inv_2",
      "seed": 1,
-     "conflicts": 2000000,
-     "variables": [{"name": "dev_MN0_slot2", "lb": 0, "ub": 1}],
-     "constraints": [{"name": "one_slot_MN0", "terms": [[0, 1], [1, 1]], "lb": 1, "ub": 1}],
+     "variables": [{"name": "place_MN0_0_1_sl", "lb": 0, "ub": 1}],
+     "constraints": [{"name": "one_place_MN0", "terms": [[0, 1], [1, 1]], "lb": 1, "ub": 1}],
      "stages": [
-       {"name": "length", "terms": [[3, 340], [4, 340]]},
-       {"name": "balance", "terms": [[9, 1]]},
-       {"name": "tiebreak", "terms": [[0, 17], [1, 23]]}
+       {"name": "length", "terms": [[3, 340], [4, 340]], "work": 16020, "search": "lp", "hold": []},
+       {"name": "balance", "terms": [[9, 1]], "work": 33720, "search": "lp", "hold": [0, 1, 2]}
      ]
    }
 
 =================  ==========================================================
 Key                Meaning
 =================  ==========================================================
-format             always ``switchslice-model-1``
+format             always ``switchslice-model-2``
 cell               the cell's name, used in every message
 seed               the solver's random seed
-conflicts          the conflict limit of each stage
 variables          integer variables with inclusive bounds ``lb`` and ``ub``
 constraints        ``lb <= sum(coef * var) <= ub``; ``terms`` holds
                    ``[variable index, integer coefficient]`` pairs, and
                    ``lb`` or ``ub`` may be ``null`` for no bound
 stages             objectives minimised in order; each optimum is held fixed
                    while the later stages are solved
+=================  ==========================================================
+
+Each stage holds these keys:
+
+=================  ==========================================================
+Key                Meaning
+=================  ==========================================================
+name               the stage's name, used in every message
+terms              the objective, as ``[variable index, coefficient]`` pairs
+work               the stage's work limit, in thousandths of CP-SAT's
+                   deterministic time, a positive count
+search             ``core`` (unsatisfiable cores over the objective's
+                   literals, no LP) or ``lp`` (the level-2 relaxation at
+                   every node)
+hold               indices of variables held at their values from the stage
+                   before; the first stage holds none
 =================  ==========================================================
 
 Solution
@@ -48,7 +61,7 @@ Solution
      "format": "switchslice-solution-1",
      "cell": "inv_2",
      "solver": "cp-sat",
-     "stages": [{"name": "length", "status": "OPTIMAL", "objective": 4080, "conflicts": 311}],
+     "stages": [{"name": "length", "status": "OPTIMAL", "objective": 13607, "conflicts": 221, "work": 4005}],
      "values": [1, 0, 0]
    }
 

@@ -9,19 +9,29 @@ import tempfile
 import z3
 from ortools.sat.python import cp_model
 
-MODEL_FORMAT = "switchslice-model-1"
+MODEL_FORMAT = "switchslice-model-2"
 SOLUTION_FORMAT = "switchslice-solution-1"
 INT64_MIN = -(2**63)
 INT64_MAX = 2**63 - 1
 SEED_MAX = 2**31 - 1
 
-# z3 spent 150 to 550 rlimit units per conflict of its own on small 0/1
-# assignment models, and it usually needs more conflicts than CP-SAT for the
-# same proof. Each conflict of the limit therefore buys 1000 units.
-Z3_RLIMIT_PER_CONFLICT = 1000
+# A stage's budget is CP-SAT's deterministic time in thousandths. With one
+# worker it is a repeatable count of work, and it bounds the whole stage, where
+# max_number_of_conflicts bounds each internal SAT solve apart (inv_1's length
+# stage closed at 387 conflicts under a limit of 386).
+WORK_UNIT = 1000
+
+# z3 gets rlimit units in proportion to the same budget, 1000 to each
+# thousandth, the rate its small 0/1 test models spent in about one conflict.
+Z3_RLIMIT_PER_WORK = 1000
 
 # z3 takes rlimit as an unsigned 32-bit number, and 0 means no limit.
 Z3_RLIMIT_MAX = 2**32 - 1
+
+
+# A stage searched by cores works through unsatisfiable subsets of its objective's literals with no
+# LP. A stage searched by LP keeps the level-2 relaxation at every node.
+SEARCHES = ("core", "lp")
 
 
 class ModelError(Exception):
@@ -103,10 +113,6 @@ def check_model(model):
     seed = field(model, "seed", "the model")
     if not is_integer(seed, 0, SEED_MAX):
         raise ModelError(f"seed {shown(seed)} is not an integer from 0 to {SEED_MAX}")
-    conflicts = field(model, "conflicts", "the model")
-    if not is_integer(conflicts, 1):
-        raise ModelError(f"conflicts {shown(conflicts)} is not a positive integer")
-
     # check variables
     variables = field(model, "variables", "the model")
     check_list(variables, "variables")
@@ -151,6 +157,19 @@ def check_model(model):
         check_object(stage, what)
         check_name(stage, what)
         check_terms(stage, len(variables), what)
+        work = field(stage, "work", what)
+        if not is_integer(work, 1):
+            raise ModelError(f"{what} work {shown(work)} is not a positive integer")
+        search = field(stage, "search", what)
+        if search not in SEARCHES:
+            raise ModelError(f"{what} search {shown(search)} is not one of {', '.join(SEARCHES)}")
+        hold = field(stage, "hold", what)
+        check_list(hold, f"{what} hold")
+        for index in hold:
+            if not (is_integer(index) and 0 <= index < len(variables)):
+                raise ModelError(f"{what} holds {shown(index)}, not a variable index")
+        if hold and number == 0:
+            raise ModelError(f"{what} holds variables, but no stage comes before it")
 
 
 def load_model(path):
@@ -182,12 +201,21 @@ def evaluate(terms, values):
 def report(cell, record):
     print(
         f"solve: {cell}: stage {record['name']} {record['status']} "
-        f"objective {record['objective']} conflicts {record['conflicts']}",
+        f"objective {record['objective']} conflicts {record['conflicts']} "
+        f"work {record['work']}",
         flush=True,
     )
 
 
-def solve_cp_sat(model, limit):
+def stage_limit(stage, override):
+    return override or stage["work"]
+
+
+def spent(solver):
+    return round(solver.response_proto.deterministic_time * WORK_UNIT)
+
+
+def solve_cp_sat(model, override=None):
     cp = cp_model.CpModel()
     variables = [
         cp.new_int_var(variable["lb"], variable["ub"], variable["name"])
@@ -221,20 +249,27 @@ def solve_cp_sat(model, limit):
             cp.clear_hints()
             for variable, value in zip(variables, values):
                 cp.add_hint(variable, value)
+            for index in stage["hold"]:
+                cp.add(variables[index] == values[index])
 
         solver = cp_model.CpSolver()
         solver.parameters.num_workers = 1
         solver.parameters.random_seed = model["seed"]
-        solver.parameters.max_number_of_conflicts = limit
+        limit = stage_limit(stage, override)
+        solver.parameters.max_deterministic_time = limit / WORK_UNIT
 
-        # The routing flows give a weak bound at the default level; level 2 closed inv_2's
-        # length stage in about 1,200 conflicts where level 1 had not after 50,000.
-        solver.parameters.linearization_level = 2
+        if stage["search"] == "core":
+            solver.parameters.optimize_with_core = True
+            solver.parameters.linearization_level = 0
+        else:
+            solver.parameters.linearization_level = 2
         status = solver.solve(cp)
         if status != cp_model.OPTIMAL:
             detail = None
             if status == cp_model.MODEL_INVALID:
                 detail = cp.validate().splitlines()[0]
+            elif spent(solver) >= limit:
+                detail = f"work limit {limit} spent after {solver.num_conflicts} conflicts"
             raise StageError(stage["name"], solver.status_name(status), detail)
 
         values = [solver.value(variable) for variable in variables]
@@ -244,6 +279,7 @@ def solve_cp_sat(model, limit):
             "status": solver.status_name(status),
             "objective": optimum,
             "conflicts": solver.num_conflicts,
+            "work": spent(solver),
         }
         records.append(record)
         report(model["cell"], record)
@@ -259,12 +295,10 @@ def z3_conflicts(statistics):
     return 0
 
 
-def solve_z3(model, limit):
+def solve_z3(model, override=None):
     z3.set_param("smt.random_seed", model["seed"])
     z3.set_param("sat.random_seed", model["seed"])
     optimizer = z3.Optimize()
-    rlimit = min(limit * Z3_RLIMIT_PER_CONFLICT, Z3_RLIMIT_MAX)
-    optimizer.set("rlimit", rlimit)
     optimizer.set("dump_benchmarks", False)
     optimizer.set("dump_models", False)
 
@@ -293,6 +327,11 @@ def solve_z3(model, limit):
     values = None
     for stage in model["stages"]:
         objective = linear(stage["terms"])
+        rlimit = min(stage_limit(stage, override) * Z3_RLIMIT_PER_WORK, Z3_RLIMIT_MAX)
+        optimizer.set("rlimit", rlimit)
+        if values is not None:
+            for index in stage["hold"]:
+                optimizer.add(variables[index] == values[index])
         optimizer.push()
         optimizer.minimize(objective)
         result = optimizer.check()
@@ -318,6 +357,7 @@ def solve_z3(model, limit):
             "status": "OPTIMAL",
             "objective": optimum,
             "conflicts": conflicts,
+            "work": 0,
         }
         records.append(record)
         report(model["cell"], record)
@@ -384,10 +424,10 @@ def main(argv=None):
     parser.add_argument("-o", "--output", required=True, help="solution JSON file")
     parser.add_argument("--solver", choices=("cp-sat", "z3"), default="cp-sat")
     parser.add_argument(
-        "--conflicts",
+        "--work",
         type=positive_integer,
         metavar="N",
-        help="conflict limit of each stage, overriding the model's",
+        help="work limit of every stage in thousandths of deterministic time, in place of the model's",
     )
     arguments = parser.parse_args(argv)
 
@@ -398,14 +438,13 @@ def main(argv=None):
         print(f"solve: {arguments.model}: {error}", file=sys.stderr)
         return 2
     cell = model["cell"]
-    limit = arguments.conflicts or model["conflicts"]
 
     # solve and check
     try:
         if arguments.solver == "z3":
-            records, values = solve_z3(model, limit)
+            records, values = solve_z3(model, arguments.work)
         else:
-            records, values = solve_cp_sat(model, limit)
+            records, values = solve_cp_sat(model, arguments.work)
         check_solution(model, records, values)
     except StageError as error:
         print(

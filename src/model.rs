@@ -26,19 +26,42 @@ struct Constraint {
 pub struct Model {
     pub cell: String,
     pub seed: i64,
-    pub conflicts: i64,
     vars: Vec<Var>,
     index: HashMap<String, usize>,
     constraints: Vec<Constraint>,
-    stages: Vec<(String, Terms)>,
+    stages: Vec<Stage>,
+}
+
+#[derive(Clone, Debug)]
+struct Stage {
+    name: String,
+    terms: Terms,
+    work: i64,
+    search: Search,
+    hold: Vec<usize>,
+}
+
+/// How the solver searches a stage: by unsatisfiable cores with no LP, or by LP bounds.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Search {
+    Core,
+    Lp,
+}
+
+impl Search {
+    fn name(self) -> &'static str {
+        match self {
+            Search::Core => "core",
+            Search::Lp => "lp",
+        }
+    }
 }
 
 impl Model {
-    pub fn new(cell: &str, seed: i64, conflicts: i64) -> Model {
+    pub fn new(cell: &str, seed: i64) -> Model {
         Model {
             cell: cell.to_string(),
             seed,
-            conflicts,
             ..Default::default()
         }
     }
@@ -105,8 +128,25 @@ impl Model {
         self.le(name, vec![(a, 1), (b, -1)], 0);
     }
 
-    pub fn stage(&mut self, name: &str, terms: Terms) {
-        self.stages.push((name.to_string(), terms));
+    /// An objective minimised after the earlier ones, within `work` thousandths of the solver's
+    /// deterministic time.
+    pub fn stage(&mut self, name: &str, terms: Terms, work: i64, search: Search) {
+        self.stages.push(Stage {
+            name: name.to_string(),
+            terms,
+            work,
+            search,
+            hold: Vec::new(),
+        });
+    }
+
+    /// Hold these variables of the last stage at the values of the stage before it.
+    pub fn hold(&mut self, vars: Vec<usize>) {
+        self.stages.last_mut().expect("a stage to hold in").hold = vars;
+    }
+
+    pub fn stage_names(&self) -> Vec<&str> {
+        self.stages.iter().map(|s| s.name.as_str()).collect()
     }
 
     pub fn constraint_count(&self) -> usize {
@@ -130,16 +170,15 @@ impl Model {
         let stages: Vec<_> = self
             .stages
             .iter()
-            .map(|(n, t)| {
-                let terms: Vec<_> = t.iter().map(|(v, k)| json!([v, k])).collect();
-                json!({"name": n, "terms": terms})
+            .map(|s| {
+                let terms: Vec<_> = s.terms.iter().map(|(v, k)| json!([v, k])).collect();
+                json!({"name": s.name, "terms": terms, "work": s.work, "search": s.search.name(), "hold": s.hold})
             })
             .collect();
         let doc = json!({
-            "format": "switchslice-model-1",
+            "format": "switchslice-model-2",
             "cell": self.cell,
             "seed": self.seed,
-            "conflicts": self.conflicts,
             "variables": vars,
             "constraints": cons,
             "stages": stages,
@@ -156,6 +195,7 @@ pub struct StageResult {
     pub status: String,
     pub objective: i64,
     pub conflicts: i64,
+    pub work: i64,
 }
 
 #[derive(Clone, Debug, Deserialize, Serialize)]
@@ -206,23 +246,29 @@ mod tests {
 
     #[test]
     fn writes_merged_terms() {
-        let mut m = Model::new("probe", 1, 1000);
+        let mut m = Model::new("probe", 1);
         let a = m.boolean("a".into());
         let b = m.boolean("b".into());
         m.le("ab", vec![(a, 1), (b, 1), (a, 1), (b, -1)], 1);
-        m.stage("length", vec![(a, 3)]);
+        m.stage("length", vec![(a, 3)], 400, Search::Core);
+        m.stage("balance", vec![(b, 1)], 4, Search::Lp);
+        m.hold(vec![a]);
         let j: serde_json::Value = serde_json::from_str(&m.to_json()).unwrap();
         assert_eq!(j["constraints"][0]["terms"], json!([[0, 2]]));
         assert_eq!(j["constraints"][0]["lb"], serde_json::Value::Null);
         assert_eq!(j["stages"][0]["name"], "length");
+        assert_eq!(j["stages"][0]["work"], 400);
+        assert_eq!(j["stages"][0]["search"], "core");
+        assert_eq!(j["stages"][0]["hold"], json!([]));
+        assert_eq!(j["stages"][1]["hold"], json!([0]));
     }
 
     #[test]
     fn refuses_a_short_solution() {
-        let mut m = Model::new("probe", 1, 1000);
+        let mut m = Model::new("probe", 1);
         m.boolean("a".into());
-        m.stage("length", vec![]);
-        let text = r#"{"format":"switchslice-solution-1","cell":"probe","solver":"cp-sat","stages":[{"name":"length","status":"OPTIMAL","objective":0,"conflicts":0}],"values":[]}"#;
+        m.stage("length", vec![], 4, Search::Lp);
+        let text = r#"{"format":"switchslice-solution-1","cell":"probe","solver":"cp-sat","stages":[{"name":"length","status":"OPTIMAL","objective":0,"conflicts":0,"work":0}],"values":[]}"#;
         assert!(Solution::parse(text, &m).unwrap_err().contains("0 values for 1"));
         let wrong = text.replace("\"probe\"", "\"other\"");
         assert!(Solution::parse(&wrong, &m).is_err());

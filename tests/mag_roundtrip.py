@@ -1,4 +1,4 @@
-#!/opt/eda/bin/python3
+#!/usr/bin/env python3
 # Magic round trip of the cell views
 
 import argparse
@@ -12,8 +12,9 @@ from pathlib import Path
 import klayout.db as db
 
 REPO = Path(__file__).resolve().parents[1]
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-MAGICRC = PDK_ROOT / "sky130A/libs.tech/magic/sky130A.magicrc"
+PDK_ROOT = os.environ.get("PDK_ROOT", "")
+PDK = os.environ.get("PDK", "sky130A")
+MAGICRC = Path(PDK_ROOT, PDK, "libs.tech", "magic", f"{PDK}.magicrc")
 
 DRAWN = {
     (64, 20): "nwell",
@@ -65,7 +66,7 @@ def magic_gds(mag, folder):
         f"gds write {tcl_word(out)}\n"
         "quit -noprompt\n"
     )
-    env = dict(os.environ, PDK_ROOT=str(PDK_ROOT))
+    env = dict(os.environ, PDK_ROOT=PDK_ROOT)
     command = ["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), str(script)]
     try:
         run = subprocess.run(
@@ -191,6 +192,9 @@ def main():
     parser.add_argument("--build", type=Path, default=REPO / "build", help="folder holding gds/ and mag/")
     args = parser.parse_args()
 
+    if not PDK_ROOT:
+        print(f"PDK_ROOT is not set. Set it to the folder that holds {PDK}.")
+        return 1
     if not MAGICRC.is_file():
         print(f"missing Magic rc file {MAGICRC}")
         return 1

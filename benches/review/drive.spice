@@ -2,7 +2,7 @@ minimum device drive at each process section
 
 .param supply=1.8
 .temp 25
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/$PDK/libs.tech/combined/sky130.lib.spice tt
 
 Vpwr vpwr 0 {supply}
 

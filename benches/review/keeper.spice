@@ -2,7 +2,7 @@ pfet keeper against an nfet pull-down
 
 .param supply=1.8
 .temp 25
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/$PDK/libs.tech/combined/sky130.lib.spice tt
 
 .subckt restore a y vpwr vgnd
 XMN y a vgnd vgnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15

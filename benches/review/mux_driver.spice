@@ -2,7 +2,7 @@ transmission-gate mux with ideal and driven data
 
 .param supply=1.8
 .temp 25
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/$PDK/libs.tech/combined/sky130.lib.spice tt
 .param edge=200p ramp=20p inner_load=2f out_load=5f
 
 .subckt restore a y vpwr vgnd

@@ -7,6 +7,20 @@ here=$(cd "$(dirname "$0")" && pwd)
 work=${1:-/tmp/review_sims}
 export OMP_NUM_THREADS=1
 
+# Find the kit's model library
+if [ -z "${PDK_ROOT:-}" ]; then
+    echo "review benches: PDK_ROOT is not set. Set it to the folder that holds ${PDK:-sky130A}." >&2
+    exit 1
+fi
+library="${PDK_ROOT}/${PDK:-sky130A}/libs.tech/combined/sky130.lib.spice"
+if [ ! -f "$library" ]; then
+    echo "review benches: no model library at $library. Check PDK_ROOT and PDK." >&2
+    exit 1
+fi
+
+# The path goes into sed's replacement, where \, | and & are special.
+library_sed=$(printf '%s' "$library" | sed 's/[\\|&]/\\&/g')
+
 mkdir -p "$work" || exit 1
 figures_file="$work/figures.txt"
 : > "$figures_file"
@@ -40,14 +54,14 @@ run_deck() {
     folder="$work/$deck/$name"
     mkdir -p "$folder"
 
-    # Set the corner in a copy of the deck
+    # Set the kit and the corner in a copy of the deck
     sed -e "s/^\.param supply=.*/.param supply=$supply/" \
         -e "s/^\.temp .*/.temp $temperature/" \
-        -e "s|^\(\.lib .*/sky130\.lib\.spice\) .*|\1 $section|" \
+        -e "s|^\.lib .*/sky130\.lib\.spice .*|.lib $library_sed $section|" \
         "$here/$deck.spice" > "$folder/$deck.spice"
     if ! grep -qx "\.param supply=$supply" "$folder/$deck.spice" ||
        ! grep -qx "\.temp $temperature" "$folder/$deck.spice" ||
-       ! grep -qE "^\.lib .*sky130\.lib\.spice $section\$" "$folder/$deck.spice"; then
+       ! grep -qxF ".lib $library $section" "$folder/$deck.spice"; then
         echo "FAIL $deck $name: corner not set in deck"
         failures=$((failures + 1))
         return

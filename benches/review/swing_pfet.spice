@@ -2,7 +2,7 @@ pfet-passed low into a restoring inverter
 
 .param supply=1.8
 .temp 25
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/$PDK/libs.tech/combined/sky130.lib.spice tt
 .param edge=100p ramp=20p
 
 .subckt restore a y vpwr vgnd

@@ -74,17 +74,17 @@ def test_infeasible_fails(tmp_path, solver):
 
 
 def test_conflict_limit(tmp_path):
-    print("test: market_split is OPTIMAL, then fails with --conflicts 1")
+    print("test: market_split is OPTIMAL, then fails with --work 1")
     output = tmp_path / "market_split.json"
     result = solve(CASES / "market_split.json", output)
     assert result.returncode == 0, result.stderr
     first = load(output)["stages"][0]
     assert first["status"] == "OPTIMAL"
-    assert first["conflicts"] > 1
+    assert first["work"] > 1
 
     # spend the limit on the first stage
     output.unlink()
-    result = solve(CASES / "market_split.json", output, "--conflicts", "1")
+    result = solve(CASES / "market_split.json", output, "--work", "1")
     assert result.returncode == 1
     line = result.stderr.splitlines()[0]
     assert line in (
@@ -95,9 +95,9 @@ def test_conflict_limit(tmp_path):
 
 
 def test_z3_resource_limit(tmp_path):
-    print("test: market_split fails under z3 with --conflicts 1")
+    print("test: market_split fails under z3 with --work 1")
     output = tmp_path / "market_split.json"
-    options = ("--solver", "z3", "--conflicts", "1")
+    options = ("--solver", "z3", "--work", "1")
     result = solve(CASES / "market_split.json", output, *options)
     assert result.returncode == 1
     line = result.stderr.splitlines()[0]
@@ -108,11 +108,11 @@ def test_z3_resource_limit(tmp_path):
 @pytest.mark.parametrize(
     "name, message",
     [
-        ("garbled.json", "not valid JSON (Expecting value at line 12 column 31)"),
+        ("garbled.json", "not valid JSON (Expecting value at line 11 column 31)"),
         ("missing.json", "cannot read (No such file or directory)"),
         (
             "wrong_format.json",
-            'format is "switchslice-solution-1", not "switchslice-model-1"',
+            'format is "switchslice-solution-1", not "switchslice-model-2"',
         ),
         ("bad_index.json", "constraint 1 refers to variable 99 of 2"),
     ],
@@ -137,7 +137,7 @@ def set_path(model, path, value):
     "path, value, message",
     [
         (("seed",), True, "seed true is not an integer from 0 to 2147483647"),
-        (("conflicts",), 0, "conflicts 0 is not a positive integer"),
+        (("stages", 0, "work"), 0, "stage 0 work 0 is not a positive integer"),
         (("variables", 1, "lb"), 6, "variable 1 has lb 6 above ub 5"),
         (
             ("stages", 1, "terms", 0, 1),
@@ -186,3 +186,78 @@ def test_z3_matches_cp_sat(tmp_path, name):
     assert solution["solver"] == "z3"
     assert [stage["status"] for stage in solution["stages"]] == ["OPTIMAL"] * 2
     assert objectives(solution) == objectives(load(cp_sat))
+
+
+def tie_model(hold, search="lp"):
+    # every split of x + y = 3 ties in the first stage; the second wants y small
+    return {
+        "format": "switchslice-model-2",
+        "cell": "tie",
+        "seed": 1,
+        "variables": [{"name": "x", "lb": 0, "ub": 5}, {"name": "y", "lb": 0, "ub": 5}],
+        "constraints": [{"name": "sum", "terms": [[0, 1], [1, 1]], "lb": 3, "ub": None}],
+        "stages": [
+            {"name": "length", "terms": [[0, 1], [1, 1]], "work": 100000, "search": search, "hold": []},
+            {"name": "balance", "terms": [[1, 1]], "work": 100000, "search": search, "hold": hold},
+        ],
+    }
+
+
+@pytest.mark.parametrize("solver", ["cp-sat", "z3"])
+def test_hold_keeps_the_first_stage_value(tmp_path, solver):
+    print(f"test: a held x keeps its first-stage value under {solver}")
+    model_path = tmp_path / "tie.json"
+    results = {}
+    for hold in ([], [0]):
+        model_path.write_text(json.dumps(tie_model(hold)), encoding="utf-8")
+        output = tmp_path / f"tie_{len(hold)}.json"
+        result = solve(model_path, output, "--solver", solver)
+        assert result.returncode == 0, result.stderr
+        results[len(hold)] = load(output)
+
+    # free, the second stage moves all of the sum onto x
+    assert results[0]["values"] == [3, 0]
+
+    # held, x stays where the first stage put it
+    x, y = results[1]["values"]
+    assert x + y == 3
+    assert objectives(results[1]) == [("length", 3), ("balance", y)]
+    if solver == "cp-sat":
+        assert x != 3, "the first stage chose x = 3, so this model does not show the hold"
+
+
+def test_core_and_lp_search_agree(tmp_path):
+    print("test: market_split has the same optimum under core and LP search")
+    model = load(CASES / "market_split.json")
+    found = []
+    for search in ("core", "lp"):
+        for stage in model["stages"]:
+            stage["search"] = search
+        model_path = tmp_path / f"{search}.json"
+        model_path.write_text(json.dumps(model), encoding="utf-8")
+        result = solve(model_path, tmp_path / f"{search}_solution.json")
+        assert result.returncode == 0, result.stderr
+        found.append(objectives(load(tmp_path / f"{search}_solution.json")))
+    assert found[0] == found[1]
+
+
+@pytest.mark.parametrize(
+    "change, message",
+    [
+        (lambda m: m["stages"][1].update(search="fast"), 'stage 1 search "fast" is not one of core, lp'),
+        (lambda m: m["stages"][1].update(hold=[7]), "stage 1 holds 7, not a variable index"),
+        (lambda m: m["stages"][1].update(hold=0), "stage 1 hold is not a list"),
+        (lambda m: m["stages"][0].update(hold=[0]), "stage 0 holds variables, but no stage comes before it"),
+        (lambda m: m["stages"][0].pop("search"), "stage 0 has no search"),
+    ],
+)
+def test_bad_stage_keys(tmp_path, change, message):
+    print(f"test: a stage is refused with: {message}")
+    model = tie_model([0])
+    change(model)
+    model_path = tmp_path / "model.json"
+    model_path.write_text(json.dumps(model), encoding="utf-8")
+    code, error = refuse(model_path, tmp_path / "solution.json")
+    assert code == 2
+    assert error == f"solve: {model_path}: {message}\n"
+    assert sorted(tmp_path.iterdir()) == [model_path]

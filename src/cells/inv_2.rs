@@ -1,7 +1,7 @@
 // Restoring inverter
 
 use crate::circuit::{Circuit, Direction, Kind};
-use crate::slice::{Balance, Hint, Pin, SliceSpec};
+use crate::slice::{Balance, Hint, Pin, PortPlan, SliceSpec};
 
 /// Two fingers a side. The pfet is less than twice the nfet, so the switching level sits below
 /// mid-rail and a high passed by an nfet still switches the output.
@@ -19,19 +19,30 @@ pub fn circuit() -> Circuit {
         .device("MP1", Kind::Pfet, ["Y", "A", "VPWR"], 840, 150)
 }
 
+fn hint(device: &str, slot: i64, source_left: bool) -> Hint {
+    Hint { device: device.into(), unit: 0, slot, source_left: Some(source_left) }
+}
+
+/// The two fingers of each band share the output site on track 5, with the sources on tracks 3 and 7.
 pub fn spec() -> SliceSpec {
     SliceSpec {
         circuit: circuit(),
+        units: 1,
+        pins: vec![
+            PortPlan { port: "A".into(), row: 3, track: Some(7) },
+            PortPlan { port: "Y".into(), row: 6, track: Some(5) },
+        ],
         hints: vec![
-            Hint { device: "MN0", slot: 1, source_left: Some(true) },
-            Hint { device: "MN1", slot: 2, source_left: Some(false) },
-            Hint { device: "MP0", slot: 1, source_left: Some(true) },
-            Hint { device: "MP1", slot: 2, source_left: Some(false) },
+            hint("MN0", 1, true),
+            hint("MN1", 2, false),
+            hint("MP0", 1, true),
+            hint("MP1", 2, false),
         ],
         balance: Balance {
-            up: vec![("MP0", Pin::Source), ("MP0", Pin::Drain)],
-            down: vec![("MN0", Pin::Source), ("MN0", Pin::Drain)],
+            up: vec![("MP0".into(), Pin::Source), ("MP0".into(), Pin::Drain)],
+            down: vec![("MN0".into(), Pin::Source), ("MN0".into(), Pin::Drain)],
         },
+        work: vec![("length".into(), 4_005), ("balance".into(), 16_210)],
     }
 }
 

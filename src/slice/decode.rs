@@ -1,0 +1,195 @@
+// Slice layout from a solution
+
+use super::emit::{mcon, occ, place, port, wire, Emitted};
+use super::grid::{diff_span, gate_track, site_track, strip, Plane, Vertex, GATE_Y, SLOTS};
+use crate::circuit::{Device, Kind};
+use crate::geom::{LabelLayer, Layer, Layout, Rect};
+use crate::model::Solution;
+use crate::rules::*;
+use crate::template::*;
+use std::collections::BTreeMap;
+
+/// Turn a solution into the cell's layout.
+pub fn decode(e: &Emitted, sol: &Solution) -> Result<Layout, String> {
+    let m = &e.model;
+    let c = &e.spec.circuit;
+    let grid = e.grid;
+    let w = BIT_PITCH;
+    let h = grid.height();
+    let mut l = Layout::new(&c.name, w, h);
+
+    // placed fingers
+    let mut at: BTreeMap<(i64, Kind, i64), &Device> = BTreeMap::new();
+    for d in &c.devices {
+        let found = grid.places().into_iter().filter(|p| sol.is_set(m, &place(&d.name, *p))).collect::<Vec<_>>();
+        let [p] = found.as_slice() else {
+            return Err(format!("{}: {} is placed {} times", c.name, d.name, found.len()));
+        };
+        at.insert((p.unit, d.kind, p.slot), d);
+    }
+
+    // each unit in its own frame: wells, implants, diffusion, poly and the gate contacts
+    for unit in 0..grid.units {
+        let mut u = Layout::new("unit", w, UNIT);
+        u.add(Layer::Nwell, Rect::new(0, BAND_LINE, w, UNIT));
+        u.add(Layer::Nsdm, Rect::new(0, 0, w, NSDM_TOP));
+        u.add(Layer::Psdm, Rect::new(0, PSDM_BOTTOM, w, UNIT));
+        draw_unit(&mut u, |kind, s| at.get(&(unit, kind, s)).copied())?;
+        for (layer, rects) in &u.shapes {
+            if *layer == Layer::Boundary {
+                continue;
+            }
+            for r in rects {
+                l.add(*layer, grid.place_rect(unit, r));
+            }
+        }
+        let nwell = grid.place_rect(unit, &Rect::new(0, BAND_LINE, w, UNIT));
+        let pwell = grid.place_rect(unit, &Rect::new(0, 0, w, BAND_LINE));
+        l.pin("VPB", LabelLayer::Nwell, nwell);
+        l.pin("VNB", LabelLayer::Pwell, pwell);
+    }
+
+    // li1 and met1
+    let xy = |v: Vertex| (track_x(v.0), row_y(v.1));
+    let mut pad_size: BTreeMap<Vertex, (i64, i64)> = BTreeMap::new();
+    let mcon_pad = (MCON_SIZE + 2 * MET1_ENCL_MCON, MCON_SIZE + 2 * MET1_ENCL_MCON_ONE);
+    let port_pad = (VIA1_SIZE + 2 * MET1_ENCL_VIA1, VIA1_SIZE + 2 * MET1_ENCL_VIA1_ONE);
+    for v in grid.vertices() {
+        for n in &e.nets {
+            let (x, y) = xy(v);
+            if sol.is_set(m, &occ(Plane::Li, v, n)) {
+                let r = Rect::centred(x, y, LI_WIDTH, LI_WIDTH);
+                let r = match v.0 {
+                    0 => r.union(&Rect::centred(0, y, LI_WIDTH, LI_WIDTH)),
+                    k if k == BIT_TRACKS - 1 => r.union(&Rect::centred(w, y, LI_WIDTH, LI_WIDTH)),
+                    _ => r,
+                };
+                l.add(Layer::Li1, r);
+            }
+            if sol.is_set(m, &occ(Plane::M1, v, n)) {
+                l.add(Layer::Met1, Rect::centred(x, y, MET1_WIDTH, MET1_WIDTH));
+            }
+            if sol.is_set(m, &mcon(v, n)) {
+                let cx = match v.0 {
+                    0 => 0,
+                    k if k == BIT_TRACKS - 1 => w,
+                    _ => x,
+                };
+                l.add(Layer::Mcon, Rect::centred(cx, y, MCON_SIZE, MCON_SIZE));
+                if cx == x {
+                    l.add(Layer::Met1, Rect::centred(x, y, mcon_pad.0, mcon_pad.1));
+                    let s = pad_size.entry(v).or_insert(mcon_pad);
+                    *s = (s.0.max(mcon_pad.0), s.1.max(mcon_pad.1));
+                }
+            }
+            if sol.is_set(m, &port(v, n)) {
+                let r = Rect::centred(x, y, port_pad.0, port_pad.1);
+                l.add(Layer::Met1, r);
+                l.pin(n, LabelLayer::Met1, r);
+                pad_size.insert(v, port_pad);
+            }
+        }
+    }
+    for (a, b) in grid.edges() {
+        for n in &e.nets {
+            for plane in [Plane::Li, Plane::M1] {
+                if !sol.is_set(m, &wire(plane, a, b, n)) {
+                    continue;
+                }
+                let (ax, ay) = xy(a);
+                let (bx, by) = xy(b);
+                let width = if plane == Plane::Li { LI_WIDTH } else { MET1_WIDTH };
+                let mut r = Rect::new(ax - width / 2, ay - width / 2, bx + width / 2, by + width / 2);
+
+                // two pads joined by a wire are filled between, so no notch is left
+                if plane == Plane::M1 {
+                    if let (Some(pa), Some(pb)) = (pad_size.get(&a), pad_size.get(&b)) {
+                        if ay == by {
+                            let half = pa.1.min(pb.1) / 2;
+                            r = Rect::new(ax, ay - half, bx, ay + half);
+                        } else {
+                            let half = pa.0.min(pb.0) / 2;
+                            r = Rect::new(ax - half, ay, ax + half, by);
+                        }
+                    }
+                }
+                l.add(if plane == Plane::Li { Layer::Li1 } else { Layer::Met1 }, r);
+            }
+        }
+    }
+
+    // rails
+    let half_rail = RAIL_WIDTH / 2;
+    for (x, name) in [(0, "VGND"), (w, "VPWR")] {
+        let rail = Rect::new(x - half_rail, 0, x + half_rail, h);
+        l.add(Layer::Met1, rail);
+        l.pin(name, LabelLayer::Met1, rail);
+    }
+
+    // every signal port must have come out
+    for p in c.signal_ports() {
+        if !l.pins.iter().any(|q| q.name == p.name) {
+            return Err(format!("{}: the solution places no pad for port {}", c.name, p.name));
+        }
+    }
+    l.normalise();
+    Ok(l)
+}
+
+/// Diffusion runs with their contacts, and the gates with one contact in the gap, of one unit.
+fn draw_unit<'a>(u: &mut Layout, at: impl Fn(Kind, i64) -> Option<&'a Device>) -> Result<(), String> {
+    let w = BIT_PITCH;
+    for kind in [Kind::Nfet, Kind::Pfet] {
+        let mut s = 0;
+        while s < SLOTS {
+            let Some(d) = at(kind, s) else {
+                s += 1;
+                continue;
+            };
+            let first = s;
+            while at(kind, s + 1).is_some() {
+                s += 1;
+            }
+            let (lo, hi) = diff_span(kind, d.w);
+            let end = LICON_SIZE / 2 + DIFF_ENCL_LICON_ONE;
+            u.add(Layer::Diff, Rect::new(track_x(site_track(first)) - end, lo, track_x(site_track(s + 1)) + end, hi));
+            let (_, centres) = strip(kind, d.w)?;
+            for i in first..=s + 1 {
+                for y in &centres {
+                    u.add(Layer::Licon, Rect::centred(track_x(site_track(i)), *y, LICON_SIZE, LICON_SIZE));
+                }
+            }
+            s += 1;
+        }
+    }
+    let mut any_gate = false;
+    for s in 0..SLOTS {
+        let n = at(Kind::Nfet, s);
+        let p = at(Kind::Pfet, s);
+        if n.is_none() && p.is_none() {
+            continue;
+        }
+        any_gate = true;
+        let x = track_x(gate_track(s));
+        let pad_half_h = LICON_SIZE / 2 + POLY_ENCL_LICON_ONE;
+        let mut lo = GATE_Y - pad_half_h;
+        let mut hi = GATE_Y + pad_half_h;
+        let mut len = 0;
+        if let Some(d) = n {
+            lo = diff_span(d.kind, d.w).0 - POLY_ENDCAP;
+            len = d.l;
+        }
+        if let Some(d) = p {
+            hi = diff_span(d.kind, d.w).1 + POLY_ENDCAP;
+            len = len.max(d.l);
+        }
+        u.add(Layer::Poly, Rect::new(x - len / 2, lo, x + len / 2, hi));
+        u.add(Layer::Poly, Rect::centred(x, GATE_Y, LICON_SIZE + 2 * POLY_ENCL_LICON, 2 * pad_half_h));
+        u.add(Layer::Licon, Rect::centred(x, GATE_Y, LICON_SIZE, LICON_SIZE));
+    }
+    if any_gate {
+        let half = LICON_SIZE / 2 + NPC_ENCL_PLICON;
+        u.add(Layer::Npc, Rect::new(0, GATE_Y - half, w, GATE_Y + half));
+    }
+    Ok(())
+}

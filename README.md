@@ -24,13 +24,28 @@ make test     # crate and solver tests, then signoff run signoff/switchslice.tom
 
 `make` installs the Debian packages it needs (`python3-venv`, `rsync`),
 creates `.venv` with the pinned solvers from `solver/requirements.txt`
-(OR-Tools CP-SAT and z3-solver) and builds the crate. To build one cell:
+(OR-Tools CP-SAT and z3-solver), builds the crate and builds every cell, as
+many at a time as the machine has cores (`make JOBS=1` for one). To build one
+cell or one test circuit:
 
 ```
 target/release/switchslice cell inv_2          # views into build/
 target/release/switchslice cell inv_2 --solver z3
 target/release/switchslice model inv_2 > inv_2.json
+target/release/switchslice case tests/cases/slices/twounit_inv.json --out build/slices
+target/release/switchslice model --case tests/cases/bench/mux2p_1.json --units 1
 ```
+
+Each cell module states its height, its pin plan (the met2 row of each port,
+and its track where the tiler needs one) and the benchmark work of each solver
+stage (CP-SAT's deterministic time, in thousandths); a stage may spend four
+times its benchmark work. A height whose
+bands cannot hold the fingers is refused before any model is written.
+
+`make bench-solver` solves the benchmark circuits in `tests/cases/bench/` and
+the test circuits in `tests/cases/slices/`, prints their figures and fails
+when a stage is not OPTIMAL or the total conflict count passes the figure in
+`reports/solver.md`. It takes about ten minutes on eight cores.
 
 A cell's views land in `build/gds`, `build/mag`, `build/lef`, `build/spice`
 and `build/verilog`, with the solver's model and solution in `build/model` and
@@ -45,7 +60,9 @@ views always come from CP-SAT.
 ## Sign-off
 
 Sign-off is the machine's `signoff` command, which the project needs but does
-not contain. `make test` runs `signoff run signoff/switchslice.toml`. Only a
+not contain. `make test` runs `signoff run signoff/switchslice.toml`, after
+`signoff run signoff/slicetest.toml --only drc,lvs,abutment` on the two-unit
+test circuit. Only a
 run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
 everything that failed is listed in `signoff/pending`, the list of what is not
 built or not met yet; CI prints that list on every run.

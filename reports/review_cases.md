@@ -6,7 +6,7 @@ These figures come from schematic-level ngspice 45 runs of small test circuits. 
 bash benches/review/run.sh
 ```
 
-The script writes each run under `/tmp/review_sims` (or the folder given as its argument), prints the figures as it goes and collects them in `figures.txt`. It exits non-zero when an ngspice run fails or a figure is missing. A full run takes about 100 s on one core.
+The script takes the kit from `$PDK_ROOT` (and `$PDK`, sky130A if unset) and stops at once when it is not set. It writes each run under `/tmp/review_sims` (or the folder given as its argument), prints the figures as it goes and collects them in `figures.txt`. It exits non-zero when an ngspice run fails or a figure is missing. A full run takes about 100 s on one core.
 
 ## Corner names
 
