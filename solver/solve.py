@@ -268,7 +268,8 @@ def solve_cp_sat(model, override=None):
             detail = None
             if status == cp_model.MODEL_INVALID:
                 detail = cp.validate().splitlines()[0]
-            elif spent(solver) >= limit:
+            elif status in (cp_model.FEASIBLE, cp_model.UNKNOWN):
+                # no other limit is set, so only the work budget stops a stage short of a proof
                 detail = f"work limit {limit} spent after {solver.num_conflicts} conflicts"
             raise StageError(stage["name"], solver.status_name(status), detail)
 

@@ -18,8 +18,8 @@ CP-SAT's deterministic time.
 | inv_2 | | | | | | balance | LP | OPTIMAL | 3,194 | 16,210 | 1,003 |
 | tapslice | 1 | no model | | | | | | | | | |
 
-inv_2 solved both stages in about 45 s (`switchslice cells`, two solves of
-its model gave the same conflicts and work). The length optimum, 13,607, is
+inv_2 solved both stages in about 45 s on an idle machine, and two solves of
+its model gave the same conflicts and work. The length optimum, 13,607, is
 the same as the first generator's (40 edges and 7 mcons), which took
 7 min 18 s for three stages. The balance optimum is 100.3 ohm of wiring
 mismatch between MP0's and MN0's paths (the objective is in tenths of an ohm),
@@ -33,25 +33,36 @@ of its terminal.
 (fingers fixed by hints), each with the pin plan in its case file. The table
 is the output of `make bench-solver` for the commit that adds this report;
 the work limit of each stage is four times the work in the case file (a case
-that has not closed carries the work of its measurement run). Each stage shows
+that has not closed carries 30,000, the budget it was measured with, or 25,000
+for twounit_buf's length). Each stage shows
 its status, objective, conflicts and work.
 Wall is the solver's time for all stages of one case, with the six cases
 solved at once.
 
-BENCH_TABLE
+| Case | Units | Fingers | Placement | Nets | Variables | Constraints | Root LP bound | length | balance | Wall (s) | One unit fewer |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| inv_2 | 1 | 4 | free | 4 | 7,295 | 13,548 | 5,591.1 | FEASIBLE / 645,238 / 120,000 | not run | 378.3 | none (one unit) |
+| mux2p_1 | 1 | 6 | free | 8 | 11,557 | 22,250 | not reached in 100,000 iterations | OPTIMAL 19,048 / 69,135 / 15,167 | OPTIMAL 1,783 / 140 / 147 | 57.8 | none (one unit) |
+| xor2x_1 | 2 | 10 | free | 8 | 25,897 | 50,144 | not reached in 100,000 iterations | UNKNOWN / 690,927 / 120,000 | not run | 471.8 | ruled out by finger count |
+| booth_sel_1 | 2 | 14 | free | 12 | 35,491 | 70,068 | not reached in 100,000 iterations | UNKNOWN / 518,042 / 120,000 | not run | 458.4 | ruled out by finger count |
+| twounit_inv | 2 | 4 | fixed | 4 | 24,365 | 32,464 | 16,665.0 | OPTIMAL 16,665 / 2,788 / 27,691 | OPTIMAL 0 / 0 / 4 | 191.8 | not asked (a test circuit, tall on purpose) |
+| twounit_buf | 2 | 6 | fixed | 5 | 29,772 | 39,348 | 18,707.0 | OPTIMAL 18,709 / 11,238 / 96,066 | FEASIBLE / 55 / 4,000 | 682.4 | not asked (a test circuit, tall on purpose) |
 
-Total conflict count: BENCH_TOTAL
+Total conflict count: 1,937,563
 
-Every stage that ended UNKNOWN spent its limit without a proof, so `make
-bench-solver` exits non-zero. These are the open figures of the benchmark:
+Every stage that ended FEASIBLE or UNKNOWN spent its work limit without a
+proof, so `make bench-solver` exits non-zero. These are the open figures of the benchmark:
 
 - inv_2 with free placement: the length stage is not proved within its
   work limit. No search proved it within 300 s in the runs below.
 - xor2x_1 and booth_sel_1, the two-unit circuits with free placement: the
   length stage finds no layout within its work limit.
-- twounit_buf (two units, fixed placement, six fingers): the length stage is
-  not proved within its work limit. In an earlier run its first layout
-  (55,781) came after 30 s and none better in 240 s.
+- twounit_buf (two units, fixed placement, six fingers): the length stage
+  closed at 18,709 only after 11,238 conflicts and 682 s, and the balance
+  stage is not proved within its work limit.
+- The root LP bound of mux2p_1, xor2x_1 and booth_sel_1 is not reached within
+  100,000 GLOP iterations. These models carry trees, whose depth labels give
+  a weak and slow relaxation; the bound is a figure of the table only.
 
 Both two-unit benchmark circuits are ruled out at one unit by their finger
 runs, so no one-unit-fewer model had to be solved.
