@@ -45,7 +45,7 @@ bands cannot hold the fingers is refused before any model is written.
 `make bench-solver` solves the benchmark circuits in `tests/cases/bench/` and
 the test circuits in `tests/cases/slices/`, prints their figures and fails
 when a stage is not OPTIMAL or the total conflict count passes the figure in
-`reports/solver.md`. It takes about ten minutes on eight cores.
+`reports/solver.md`. It took about twelve minutes on eight cores in the run that made that table.
 
 A cell's views land in `build/gds`, `build/mag`, `build/lef`, `build/spice`
 and `build/verilog`, with the solver's model and solution in `build/model` and
