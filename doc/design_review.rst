@@ -308,6 +308,110 @@ small grids and 14 two-layer grids with the pad rules, the no-dangling rule,
 the run count in one unit (exact over 3,039 random finger sets), and the
 repeatability of one solve on one machine.
 
+Review of the placement search
+------------------------------
+
+One reviewer saw only ``doc/spec.rst`` and the plan of the placement search
+(a routing bound over placements, a depth-first listing, capped models with
+every finger held, a node cut from the cap, balance over every placement of
+least length, budgets over runs, one shim process a cell). The reviewer read
+and did not run anything. The findings are numbered on from the review of the
+formulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 38 50
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix or status
+   * - 28
+     - high
+     - A bound that is too high for some placement prunes it unseen, and the
+       search's own check (a solved length under the bound) sees only the
+       placements it solves.
+     - Fixed in part. The bound's graph is built from the model's own grid
+       functions (allowed nodes, rails, mcon rows, port pads, terminal
+       vertices), not from a copy of the rules. Tests compare the bounds of
+       inv_1, twounit_inv and twounit_buf with their proved optima, and the
+       search gives mux2p_1 the length that the free whole-cell model proved
+       (19,048). Open: a test that solves every listed placement of a small
+       cell with no cap and compares each optimum with its bound.
+   * - 29
+     - high
+     - Gate pad edges charged twice, once in the constant and once in the
+       tree, would put the bound 340 too high.
+     - Holds already. Every consecutive pair of a terminal's own vertices,
+       strips and gate pads alike, is free in the tree, the constant counts
+       each such edge once a net, and a pad that an nfet and a pfet share is
+       one terminal group.
+   * - 30
+     - high
+     - A port with an open track, or rows taken in a unit's frame instead of
+       the cell's, would overstate the bound of a two-unit cell.
+     - Holds already. A port's root is one group over every pad vertex its
+       plan allows, a rail's vertices are joined at no cost, and rows come
+       from the grid's own mapping. The first version of the bound left the
+       rail's vertices unjoined and overstated twounit_inv by 2,719; the
+       test against proved optima caught it, and the rail test covers it.
+   * - 31
+     - high
+     - A listing rule stricter than the model loses placements: the shared
+       gate column holds within one unit only, and ordering twins named by
+       the balance stage contradicts the specification.
+     - Fixed. The gate column rule is checked within a unit (tested). Twins
+       are ordered for the listing, and the balance stage tries every order
+       of each named group, across groups. The specification says so. Open:
+       a test that every placement the listing refuses is also infeasible
+       in the model.
+   * - 32
+     - low
+     - The node cut keeps every layout within the cap only if every used
+       node is joined to its net, which per-terminal flows alone do not
+       force.
+     - Stated. Removing a piece that reaches no terminal keeps every rule
+       and shortens the layout, so every optimal layout is connected and the
+       cut keeps every optimal layout.
+   * - 33
+     - medium
+     - With no routable placement the cap would rise forever and the build
+       would end on a spent budget.
+     - Fixed. A placement's second try has no cap, so a second INFEASIBLE
+       proves it cannot be routed, and the build fails with "no placement of
+       the fingers can be routed" (tested with a fake solver).
+   * - 34
+     - medium
+     - The balance sees only one routing of the held nets, pairs of twins
+       miss groups of three, and a tie-break by search history is not
+       canonical.
+     - Fixed in part. Every order of each named twin group is tried, across
+       groups (tested on inv_2). Ties go to the least bound, then the least
+       placement, which does not depend on the run history. The held ports
+       and nets stay, as the specification says.
+   * - 35
+     - medium
+     - A run given what is left of the budget could take another path at a
+       budget one short, and works that round to 0 hide.
+     - Fixed in part. Each run's work is repeatable, so a total one short
+       fails at the run that crosses it (a fake-solver test and the CLI test
+       on inv_1). The node limit of the listing has its own message. Open:
+       work is rounded to the nearest thousandth, not up.
+   * - 36
+     - low
+     - The node limit held each pass, not the search, and the exact bound at
+       every inner node is costly for booth_sel_1's supply nets.
+     - Fixed. The limit (60,000,000) covers every pass. Inside the search a
+       net is bounded over its root and first four terminals, and a complete
+       placement over all of them, which took booth_sel_1's pass at 35,360
+       from 298 s to 22 s with 3 % more nodes (``reports/solver.md``).
+   * - 37
+     - medium
+     - Parts of ``doc/spec.rst`` no longer held: one model a cell, cores,
+       the balance for one placement, limits per stage, the views.
+     - Fixed. The generator section is rewritten (model, placement search,
+       stages, budgets, views).
+
 Second review
 -------------
 

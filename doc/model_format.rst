@@ -1,9 +1,10 @@
 Solver model format
 ===================
 
-The crate writes each cell's placement and routing problem as one JSON file,
-and ``solver/solve.py`` answers with one JSON solution. The model is a pure
-integer linear program, so CP-SAT and z3 read the same file.
+The crate writes the placement and routing problem of each placement it
+solves as one JSON file, and ``solver/solve.py`` answers with one JSON
+solution. The model is a pure integer linear program, so CP-SAT and z3 read
+the same file.
 
 Model
 -----
@@ -67,3 +68,20 @@ Solution
 
 ``values`` lists the value of every variable in model order. The file holds
 no time, so the same model solved twice gives the same bytes.
+
+Failures and batch mode
+-----------------------
+
+A stage that does not end OPTIMAL makes the shim exit with 1, write no
+solution and print ``solve: CELL: stage NAME ended STATUS`` on standard error.
+A line follows it that gives the reason: ``proved after N conflicts, work W``
+for INFEASIBLE, and ``work limit L spent after N conflicts`` for a stage that
+ran out of work. The crate reads an INFEASIBLE proof as an answer of its
+placement search and every other failure as a failed build. A model that
+cannot be read makes the shim exit with 2.
+
+``solve.py --batch`` solves one model a line read from standard input, each
+line ``MODEL<tab>OUTPUT``, so the solver loads once for all the models of a
+cell. Every message then goes to standard output, and each model ends with the
+line ``solve: end CODE``, where CODE is the exit code that a run on that model
+alone would give.

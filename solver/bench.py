@@ -12,34 +12,30 @@ import sys
 import tempfile
 import time
 
-from ortools.linear_solver import pywraplp
-
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CASE_FOLDER = ROOT / "tests" / "cases"
-SOLVE = ROOT / "solver" / "solve.py"
 
 # Circuits with free placement, then the two-unit test circuits whose fingers are fixed by hints.
 CASES = ("inv_2", "mux2p_1", "xor2x_1", "booth_sel_1", "twounit_inv", "twounit_buf")
 FOLDERS = {"twounit_inv": "slices", "twounit_buf": "slices"}
-
-# The proof that one unit fewer cannot be routed gets its own work limit,
-# because the model's per-stage limits are sized for the full solve.
-FEWER_WORK = 200000
-
-# The LP bound is a figure of the table, not a pass or a fail, so it gets an
-# iteration count and the table says when the count ran out.
-LP_ITERATIONS = 100000
-GLOP_PARAMETERS = "num_omp_threads: 1 use_dual_simplex: true max_number_of_iterations: {}"
+STAGES = ("length", "balance")
 
 FIGURE = "Total conflict count: N"
 FIGURE_LINE = re.compile(r"Total conflict count: (\d{1,3}(?:,\d{3})+|\d+)")
 FIGURE_LIKE = re.compile(r"^\W*total conflict count\b", re.IGNORECASE)
-STAGE_DONE = re.compile(
-    r"^solve: .*: stage (\S+) (\w+) objective (-?\d+) conflicts (\d+) work (\d+)$"
+RUN_LINE = re.compile(
+    r"^switchslice: \S+: placement (\d+) \(bound (-?\d+)\) (\S+) within (-?\d+): "
+    r"(\w+) (-?\d+|-) in (\d+) conflicts, work (\d+)$"
 )
-STAGE_ENDED = re.compile(r"^solve: .*: stage (\S+) ended (\w+)$")
-LIMIT_SPENT = re.compile(r"work limit (\d+) spent after (\d+) conflicts")
-CONFLICTS_SHOWN = re.compile(r"\bconflicts (\d+)\b")
+STAGE_TOTAL = re.compile(
+    r"^switchslice: \S+: stage (\S+) over (\d+) runs, (\d+) conflicts, work (\d+) of (\d+)$"
+)
+LIMIT_SPENT = re.compile(r"\bstage (\S+) spent its work limit \d+ over \d+ runs without a proof$")
+STAGE_ENDED = re.compile(
+    r"\bstage (\S+) (?:of a placement that reached length -?\d+ )?ended (\w+)$"
+)
+TOO_FEW_UNITS = "cannot hold the fingers"
+UNROUTABLE = "no placement of the fingers can be routed"
 
 
 class ReportError(Exception):
@@ -89,52 +85,9 @@ def judge(results, committed):
     return total, problems
 
 
-def lp_bound(model, iterations=LP_ITERATIONS):
-    solver = pywraplp.Solver.CreateSolver("GLOP")
-
-    # Use the dual simplex, because the primal took 38 s on inv_2's length
-    # relaxation where the dual took 6.5 s for the same optimum.
-    parameters = GLOP_PARAMETERS.format(iterations)
-    if not solver.SetSolverSpecificParametersAsString(parameters):
-        raise RuntimeError(f"GLOP refused {parameters!r}")
-    infinity = solver.infinity()
-
-    def bound(value, default):
-        return default if value is None else value
-
-    # relax every variable within its bounds
-    variables = [
-        solver.NumVar(variable["lb"], variable["ub"], variable["name"])
-        for variable in model["variables"]
-    ]
-
-    # keep every constraint, summing repeated terms
-    for constraint in model["constraints"]:
-        row = solver.Constraint(
-            bound(constraint["lb"], -infinity), bound(constraint["ub"], infinity)
-        )
-        for index, coefficient in constraint["terms"]:
-            variable = variables[index]
-            row.SetCoefficient(variable, row.GetCoefficient(variable) + coefficient)
-
-    # minimise the first stage
-    objective = solver.Objective()
-    for index, coefficient in model["stages"][0]["terms"]:
-        variable = variables[index]
-        objective.SetCoefficient(
-            variable, objective.GetCoefficient(variable) + coefficient
-        )
-    objective.SetMinimization()
-
-    status = solver.Solve()
-    if status == pywraplp.Solver.OPTIMAL:
-        return objective.Value()
-    if status == pywraplp.Solver.INFEASIBLE:
-        return None
-    return f"not reached in {iterations:,} iterations"
-
-
 def case_figures(case):
+    if type(case["name"]) is not str or not case["name"]:
+        raise ValueError(f"name {case['name']!r} is not a cell name")
     if type(case["units"]) is not int or case["units"] < 1:
         raise ValueError(f"units {case['units']!r} is not a positive count")
     nets = set()
@@ -143,6 +96,7 @@ def case_figures(case):
             if device.get(terminal) is not None:
                 nets.add(device[terminal])
     return {
+        "cell": case["name"],
         "units": case["units"],
         "fingers": len(case["devices"]),
         "placement": "fixed" if len(case.get("hints", [])) == len(case["devices"]) else "free",
@@ -150,31 +104,22 @@ def case_figures(case):
     }
 
 
-def run(command):
-    return subprocess.run(
-        [str(part) for part in command], capture_output=True, text=True
-    )
-
-
-def emit(crate, case_path, units=None):
-    command = [crate, "model", "--case", case_path]
+def crate_case(crate, case_path, folder, units=None):
+    command = [crate, "case", case_path, "--out", folder]
     if units is not None:
         command += ["--units", units]
-    return run(command)
-
-
-def shim(model_path, solution_path, work=None):
-    command = [sys.executable, SOLVE, model_path, "-o", solution_path]
-    if work is not None:
-        command += ["--work", work]
     command = [str(part) for part in command]
 
-    # Pass each stage line on as it comes, because one stage can run for minutes.
-    # The shim's messages go to a file, so a full pipe never stalls it.
+    # The shim runs under the bench's own Python unless the caller names one.
+    environment = dict(os.environ)
+    environment.setdefault("SWITCHSLICE_PYTHON", sys.executable)
+
+    # Pass each progress line on as it comes, because one search can run for minutes.
+    # The crate's messages go to a file, so a full pipe never stalls it.
     lines = []
     with tempfile.TemporaryFile("w+", encoding="utf-8") as messages:
         with subprocess.Popen(
-            command, stdout=subprocess.PIPE, stderr=messages, text=True
+            command, stdout=subprocess.PIPE, stderr=messages, text=True, env=environment
         ) as process:
             for line in process.stdout:
                 lines.append(line)
@@ -188,41 +133,144 @@ def stderr_lines(text):
     return [line for line in text.splitlines() if line.strip()]
 
 
-def stage_records(result, solution_path):
-    if result.returncode == 0:
-        with open(solution_path, encoding="utf-8") as file:
-            return json.load(file)["stages"]
-
-    # rebuild the records of a failed solve from its messages
-    records = []
-    for line in result.stdout.splitlines():
-        match = STAGE_DONE.match(line)
+def progress_runs(stdout):
+    runs = []
+    for line in stdout.splitlines():
+        match = RUN_LINE.match(line)
         if match:
-            name, status, objective, conflicts, work = match.groups()
-            records.append(
+            placement, bound, stage, within, status, objective, conflicts, work = match.groups()
+            runs.append(
                 {
-                    "name": name,
+                    "placement": int(placement),
+                    "bound": int(bound),
+                    "stage": stage,
+                    "within": int(within),
                     "status": status,
-                    "objective": int(objective),
+                    "objective": None if objective == "-" else int(objective),
                     "conflicts": int(conflicts),
                     "work": int(work),
                 }
             )
-    for line in result.stderr.splitlines():
-        match = STAGE_ENDED.match(line)
+    return runs
+
+
+def failing_stage(stderr, runs):
+    for line in stderr.splitlines():
+        match = LIMIT_SPENT.search(line)
         if match:
-            spent = LIMIT_SPENT.search(result.stderr)
-            records.append(
-                {
-                    "name": match.group(1),
-                    "status": match.group(2),
-                    "objective": None,
-                    "conflicts": int(spent.group(2)) if spent else None,
-                    "work": int(spent.group(1)) if spent else None,
-                }
-            )
-            break
+            return match.group(1), "LIMIT"
+    if UNROUTABLE in stderr:
+        return "length", "INFEASIBLE"
+    for line in stderr.splitlines():
+        match = STAGE_ENDED.search(line)
+        if match:
+            return match.groups()
+
+    # otherwise the stage the search had reached
+    reached = runs[-1]["stage"] if runs else STAGES[0]
+    return reached, "ERROR"
+
+
+def summed_stages(runs, failing, status):
+    # A balance run's line gives only its balance stage, so the length figures
+    # summed here also leave out the length stage of every balance run.
+    named = {run["stage"] for run in runs} | {failing}
+    order = list(STAGES) + sorted(named - set(STAGES))
+    records = []
+    for name in order:
+        own = [run for run in runs if run["stage"] == name]
+
+        # Stages run in order, so one with runs before the failing stage
+        # finished, and one with runs after it was cut short.
+        if name == failing:
+            stage_status = status
+        elif own and order.index(name) < order.index(failing):
+            stage_status = "OPTIMAL"
+        elif own:
+            stage_status = "STOPPED"
+        else:
+            continue
+        optima = [run["objective"] for run in own if run["status"] == "OPTIMAL"]
+        records.append(
+            {
+                "name": name,
+                "status": stage_status,
+                "objective": min(optima) if stage_status == "OPTIMAL" and optima else None,
+                "runs": len(own),
+                "conflicts": sum(run["conflicts"] for run in own),
+                "work": sum(run["work"] for run in own),
+            }
+        )
     return records
+
+
+def whole(value, what):
+    if type(value) is not int:
+        raise ValueError(f"{what} {value!r} is not an integer")
+    return value
+
+
+def read_search(path, stdout, cell, units):
+    with open(path, encoding="utf-8") as file:
+        record = json.load(file)
+    if not isinstance(record, dict):
+        raise ValueError("the record is not an object")
+    if record["cell"] != cell or record["units"] != units:
+        raise ValueError(
+            f"the record is of {record['cell']!r} at {record['units']!r} units, "
+            f"not {cell!r} at {units!r}"
+        )
+    if not isinstance(record["placements"], list) or not record["placements"]:
+        raise ValueError("placements is not a list of placements")
+    if not isinstance(record["runs"], list):
+        raise ValueError("runs is not a list")
+
+    # stage totals as printed
+    totals = {}
+    for line in stdout.splitlines():
+        match = STAGE_TOTAL.match(line)
+        if match:
+            totals[match.group(1)] = [int(figure) for figure in match.groups()[1:]]
+
+    # each stage as written
+    stages = {stage["name"]: stage for stage in record["stages"]}
+    records = []
+    for name in STAGES:
+        if name not in stages:
+            raise ValueError(f"has no stage {name}")
+        stage = stages[name]
+        figures = [
+            whole(stage[key], f"stage {name} {key}")
+            for key in ("runs", "conflicts", "work", "limit")
+        ]
+        if totals.get(name) != figures:
+            raise ValueError(
+                f"stage {name} runs, conflicts, work and limit {figures} differ "
+                f"from the printed {totals.get(name, 'nothing')}"
+            )
+        records.append(
+            {
+                "name": name,
+                "status": "OPTIMAL",
+                "objective": whole(record[name], name),
+                "runs": figures[0],
+                "conflicts": figures[1],
+                "work": figures[2],
+            }
+        )
+    return {
+        "placements": len(record["placements"]),
+        "root_bound": whole(record["root_bound"], "root_bound"),
+        "stages": records,
+    }
+
+
+def read_model(path):
+    with open(path, encoding="utf-8") as file:
+        model = json.load(file)
+    if not isinstance(model["variables"], list) or not isinstance(model["constraints"], list):
+        raise ValueError("variables and constraints are not lists")
+    return {"variables": len(model["variables"]), "constraints": len(model["constraints"])}
 
 
 def one_fewer(crate, case_path, units, folder):
@@ -230,40 +278,19 @@ def one_fewer(crate, case_path, units, folder):
         return "none (one unit)", [], []
     fewer = units - 1
     tried = f"{fewer} unit{'s' if fewer > 1 else ''}"
-    model_path = folder / "model.json"
-    solution_path = folder / "solution.json"
-    for path in (model_path, solution_path):
-        path.unlink(missing_ok=True)
 
-    # emit the model one unit shorter
-    emitted = emit(crate, case_path, fewer)
-    if emitted.returncode != 0:
-        if "cannot hold the fingers" in emitted.stderr:
-            return "ruled out by finger count", [], []
-        failure = f"switchslice model --units {fewer} exited {emitted.returncode}"
-        return "error", [failure], stderr_lines(emitted.stderr)
-    folder.mkdir(parents=True, exist_ok=True)
-    model_path.write_text(emitted.stdout, encoding="utf-8")
-    try:
-        first = json.loads(emitted.stdout)["stages"][0]["name"]
-    except (ValueError, KeyError, IndexError, TypeError):
-        failure = f"switchslice model --units {fewer} wrote no model with a stage"
-        return "error", [failure], []
-
-    # require the first stage to be proved infeasible
-    result = shim(model_path, solution_path, FEWER_WORK)
+    # The crate takes no work limit, so this run is bounded by the case file's
+    # budget, which is sized for the full height.
+    result = crate_case(crate, case_path, folder, fewer)
     if result.returncode == 0:
-        failure = f"{tried} solved OPTIMAL, so {units} units is not the minimum"
-        return "error", [failure], []
-    if f"stage {first} ended INFEASIBLE" in result.stderr:
-        shown = CONFLICTS_SHOWN.search(result.stderr)
-        if shown:
-            return f"INFEASIBLE in {int(shown.group(1)):,} conflicts", [], []
-        return "INFEASIBLE", [], []
-    failure = (
-        f"{tried} not proved INFEASIBLE at stage {first} "
-        f"(solve.py exited {result.returncode})"
-    )
+        return "error", [f"{tried} solved OPTIMAL, so {units} units is not the minimum"], []
+    if result.returncode == 1 and TOO_FEW_UNITS in result.stderr:
+        return "ruled out by finger count", [], []
+    if result.returncode == 1 and UNROUTABLE in result.stderr:
+        runs = progress_runs(result.stdout)
+        placements = len({run["placement"] for run in runs})
+        return f"INFEASIBLE, {placements:,} placements in {len(runs):,} runs", [], []
+    failure = f"switchslice case --units {fewer} exited {result.returncode}"
     return "error", [failure], stderr_lines(result.stderr)
 
 
@@ -274,9 +301,10 @@ def blank_result(name):
         "fingers": None,
         "placement": None,
         "nets": None,
+        "placements": None,
+        "root_bound": None,
         "variables": None,
         "constraints": None,
-        "lp": None,
         "stages": [],
         "wall": None,
         "fewer": "",
@@ -299,60 +327,44 @@ def run_case(name, crate, out):
     # read the case
     try:
         with open(case_path, encoding="utf-8") as file:
-            result.update(case_figures(json.load(file)))
+            figures = case_figures(json.load(file))
     except (OSError, ValueError, KeyError, TypeError) as error:
         result["failures"].append(f"cannot read {case_path} ({error})")
         return finish()
+    cell = figures.pop("cell")
+    result.update(figures)
 
-    # clear the run folder
-    folder.mkdir(parents=True, exist_ok=True)
-    model_path = folder / "model.json"
-    solution_path = folder / "solution.json"
-    for path in (model_path, solution_path):
+    # clear the last run's records
+    search_path = folder / "search" / f"{cell}.json"
+    model_path = folder / "model" / f"{cell}.json"
+    for path in (search_path, model_path, folder / "solution" / f"{cell}.json"):
         path.unlink(missing_ok=True)
 
-    # emit the model
-    emitted = emit(crate, case_path)
-    if emitted.returncode != 0:
-        result["failures"].append(f"switchslice model exited {emitted.returncode}")
-        result["log"] += stderr_lines(emitted.stderr)
-        return finish()
-    model_path.write_text(emitted.stdout, encoding="utf-8")
-    try:
-        model = json.loads(emitted.stdout)
-        result["variables"] = len(model["variables"])
-        result["constraints"] = len(model["constraints"])
-    except (ValueError, KeyError, TypeError) as error:
-        result["failures"].append(f"switchslice model wrote no readable model ({error})")
-        return finish()
-
-    # bound the first stage by its LP relaxation
-    try:
-        result["lp"] = lp_bound(model)
-    except (KeyError, IndexError, TypeError, ValueError, RuntimeError) as error:
-        result["failures"].append(f"root LP not solved ({error})")
-    else:
-        lp = result["lp"]
-        if lp is None:
-            shown = "has no optimum"
-        elif isinstance(lp, str):
-            shown = lp
+    # search the placements
+    search_started = time.perf_counter()
+    searched = crate_case(crate, case_path, folder)
+    result["wall"] = time.perf_counter() - search_started
+    if searched.returncode == 0:
+        try:
+            record = read_search(search_path, searched.stdout, cell, result["units"])
+            record.update(read_model(model_path))
+        except (OSError, ValueError, KeyError, TypeError) as error:
+            result["failures"].append(
+                f"switchslice case exited 0 without a readable record ({error})"
+            )
         else:
-            shown = f"bound {lp:,.1f}"
-        print(f"bench: {name}: root LP {shown}", flush=True)
-
-    # solve with the model's own limits
-    solve_started = time.perf_counter()
-    solved = shim(model_path, solution_path)
-    result["wall"] = time.perf_counter() - solve_started
-    try:
-        result["stages"] = stage_records(solved, solution_path)
-    except (OSError, ValueError, KeyError, TypeError) as error:
-        result["failures"].append(f"cannot read {solution_path} ({error})")
-    if solved.returncode != 0:
-        result["log"] += stderr_lines(solved.stderr)
-        if not any(stage["status"] != "OPTIMAL" for stage in result["stages"]):
-            result["failures"].append(f"solve.py exited {solved.returncode}")
+            result.update(record)
+    else:
+        runs = progress_runs(searched.stdout)
+        failing, status = failing_stage(searched.stderr, runs)
+        result["stages"] = summed_stages(runs, failing, status)
+        if runs:
+            result["root_bound"] = min(run["bound"] for run in runs)
+        result["failures"].append(
+            f"switchslice case exited {searched.returncode}; its stage figures are "
+            "summed from the progress lines, without the run that did not finish"
+        )
+        result["log"] += stderr_lines(searched.stderr)
 
     # try one unit fewer, except on a test circuit drawn taller than it needs
     if name in FOLDERS:
@@ -370,21 +382,17 @@ def number(value):
     return "" if value is None else f"{value:,}"
 
 
-def stage_cell(stage):
+def stage_cell(stage, result):
     if stage is None:
-        return "not run"
+        return "no figures" if result["failures"] and not result["stages"] else "not run"
     text = stage["status"]
     if stage["objective"] is not None:
         text += f" {stage['objective']:,}"
-    if stage["conflicts"] is not None:
-        text += f" / {stage['conflicts']:,}"
-    if stage.get("work") is not None:
-        text += f" / {stage['work']:,}"
-    return text
+    return text + f" / {stage['runs']:,} / {stage['conflicts']:,} / {stage['work']:,}"
 
 
 def table(results):
-    stage_names = []
+    stage_names = list(STAGES)
     for result in results:
         for stage in result["stages"]:
             if stage["name"] not in stage_names:
@@ -395,9 +403,10 @@ def table(results):
         "Fingers",
         "Placement",
         "Nets",
+        "Placements listed",
+        "Root bound",
         "Variables",
         "Constraints",
-        "Root LP bound",
         *stage_names,
         "Wall (s)",
         "One unit fewer",
@@ -405,7 +414,6 @@ def table(results):
     rows = [header, ["---"] * len(header)]
     for result in sorted(results, key=case_order):
         stages = {stage["name"]: stage for stage in result["stages"]}
-        lp = result["lp"]
         wall = result["wall"]
         rows.append(
             [
@@ -414,10 +422,11 @@ def table(results):
                 number(result["fingers"]),
                 result["placement"] or "",
                 number(result["nets"]),
+                number(result["placements"]),
+                number(result["root_bound"]),
                 number(result["variables"]),
                 number(result["constraints"]),
-                "" if lp is None else lp if isinstance(lp, str) else f"{lp:,.1f}",
-                *(stage_cell(stages.get(name)) for name in stage_names),
+                *(stage_cell(stages.get(name), result) for name in stage_names),
                 "" if wall is None else f"{wall:.1f}",
                 result["fewer"],
             ]
@@ -437,7 +446,7 @@ def positive_integer(text):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(
-        prog="bench", description="Solve the switchslice bench cases."
+        prog="bench", description="Lay out the switchslice bench cases."
     )
     parser.add_argument("--cases", nargs="+", choices=CASES, metavar="NAME")
     parser.add_argument(
@@ -459,7 +468,7 @@ def main(argv=None):
     out = arguments.out.resolve()
     out.mkdir(parents=True, exist_ok=True)
 
-    # run the cases, one solver process each
+    # run the cases, one crate process each
     print(f"bench: {', '.join(names)} with {arguments.jobs} jobs", flush=True)
     results = []
     context = multiprocessing.get_context("spawn")

@@ -1,6 +1,7 @@
 # Switchslice model solver
 
 import argparse
+import contextlib
 import json
 import os
 import sys
@@ -271,6 +272,8 @@ def solve_cp_sat(model, override=None):
             elif status in (cp_model.FEASIBLE, cp_model.UNKNOWN):
                 # no other limit is set, so only the work budget stops a stage short of a proof
                 detail = f"work limit {limit} spent after {solver.num_conflicts} conflicts"
+            elif status == cp_model.INFEASIBLE:
+                detail = f"proved after {solver.num_conflicts} conflicts, work {spent(solver)}"
             raise StageError(stage["name"], solver.status_name(status), detail)
 
         values = [solver.value(variable) for variable in variables]
@@ -339,6 +342,9 @@ def solve_z3(model, override=None):
         if result != z3.sat:
             status = "INFEASIBLE" if result == z3.unsat else "UNKNOWN"
             detail = None
+            if result == z3.unsat:
+                conflicts = z3_conflicts(optimizer.statistics())
+                detail = f"proved after {conflicts} conflicts, work 0"
             if result == z3.unknown:
                 reason = optimizer.reason_unknown()
                 detail = f"z3 gave up ({reason}) within rlimit {rlimit}"
@@ -417,12 +423,82 @@ def positive_integer(text):
     return value
 
 
+def solve_file(model_path, output, engine, work, out, err):
+    """Solve one model file; returns the exit code that main() gives for it."""
+
+    # read the model
+    try:
+        model = load_model(model_path)
+    except ModelError as error:
+        print(f"solve: {model_path}: {error}", file=err, flush=True)
+        return 2
+    cell = model["cell"]
+
+    # solve and check
+    try:
+        with contextlib.redirect_stdout(out):
+            if engine == "z3":
+                records, values = solve_z3(model, work)
+            else:
+                records, values = solve_cp_sat(model, work)
+        check_solution(model, records, values)
+    except StageError as error:
+        print(f"solve: {cell}: stage {error.stage} ended {error.status}", file=err)
+        if error.detail:
+            print(f"solve: {cell}: {error.detail}", file=err)
+        err.flush()
+        return 1
+    except SolutionError as error:
+        print(f"solve: {cell}: {engine} solution fails, {error}", file=err, flush=True)
+        return 1
+
+    # write the solution
+    solution = {
+        "format": SOLUTION_FORMAT,
+        "cell": cell,
+        "solver": engine,
+        "stages": records,
+        "values": values,
+    }
+    try:
+        write_solution(output, solution)
+    except OSError as error:
+        print(
+            f"solve: {output}: cannot write ({error.strerror or error})",
+            file=err,
+            flush=True,
+        )
+        return 1
+    print(f"solve: {cell}: wrote {output}", file=out, flush=True)
+    return 0
+
+
+def serve(engine, work):
+    """Solve one model a line from standard input, "MODEL<tab>OUTPUT", so the
+    solver loads once for many models. Every message goes to standard output,
+    and each model ends with the line "solve: end CODE"."""
+    for line in sys.stdin:
+        fields = line.rstrip("\n").split("\t")
+        if len(fields) != 2 or not all(fields):
+            print(f"solve: batch line {line.rstrip()!r} is not MODEL<tab>OUTPUT", flush=True)
+            code = 2
+        else:
+            code = solve_file(fields[0], fields[1], engine, work, sys.stdout, sys.stdout)
+        print(f"solve: end {code}", flush=True)
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="solve", description="Solve a switchslice cell model."
     )
-    parser.add_argument("model", help="model JSON file")
-    parser.add_argument("-o", "--output", required=True, help="solution JSON file")
+    parser.add_argument("model", nargs="?", help="model JSON file")
+    parser.add_argument("-o", "--output", help="solution JSON file")
+    parser.add_argument(
+        "--batch",
+        action="store_true",
+        help="solve the models named on standard input, one MODEL<tab>OUTPUT a line",
+    )
     parser.add_argument("--solver", choices=("cp-sat", "z3"), default="cp-sat")
     parser.add_argument(
         "--work",
@@ -431,55 +507,20 @@ def main(argv=None):
         help="work limit of every stage in thousandths of deterministic time, in place of the model's",
     )
     arguments = parser.parse_args(argv)
-
-    # read the model
-    try:
-        model = load_model(arguments.model)
-    except ModelError as error:
-        print(f"solve: {arguments.model}: {error}", file=sys.stderr)
-        return 2
-    cell = model["cell"]
-
-    # solve and check
-    try:
-        if arguments.solver == "z3":
-            records, values = solve_z3(model, arguments.work)
-        else:
-            records, values = solve_cp_sat(model, arguments.work)
-        check_solution(model, records, values)
-    except StageError as error:
-        print(
-            f"solve: {cell}: stage {error.stage} ended {error.status}",
-            file=sys.stderr,
-        )
-        if error.detail:
-            print(f"solve: {cell}: {error.detail}", file=sys.stderr)
-        return 1
-    except SolutionError as error:
-        print(
-            f"solve: {cell}: {arguments.solver} solution fails, {error}",
-            file=sys.stderr,
-        )
-        return 1
-
-    # write the solution
-    solution = {
-        "format": SOLUTION_FORMAT,
-        "cell": cell,
-        "solver": arguments.solver,
-        "stages": records,
-        "values": values,
-    }
-    try:
-        write_solution(arguments.output, solution)
-    except OSError as error:
-        print(
-            f"solve: {arguments.output}: cannot write ({error.strerror or error})",
-            file=sys.stderr,
-        )
-        return 1
-    print(f"solve: {cell}: wrote {arguments.output}")
-    return 0
+    if arguments.batch:
+        if arguments.model or arguments.output:
+            parser.error("--batch takes no model or output")
+        return serve(arguments.solver, arguments.work)
+    if not arguments.model or not arguments.output:
+        parser.error("a model and -o OUTPUT are needed")
+    return solve_file(
+        arguments.model,
+        arguments.output,
+        arguments.solver,
+        arguments.work,
+        sys.stdout,
+        sys.stderr,
+    )
 
 
 if __name__ == "__main__":

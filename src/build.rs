@@ -2,11 +2,13 @@
 
 use crate::cells::{CellDef, Recipe};
 use crate::geom::Layout;
-use crate::model::Solution;
+use crate::model::{Model, Solution};
+use crate::slice::Outcome;
 use crate::slice;
 use crate::writers::{gds, lef, mag};
 use std::path::{Path, PathBuf};
-use std::process::{Command, Stdio};
+use std::io::{BufRead, BufReader, Write};
+use std::process::{Child, ChildStdin, ChildStdout, Command, Stdio};
 
 /// How to call the solver shim.
 pub struct Solver {
@@ -29,22 +31,96 @@ impl Solver {
         }
     }
 
-    fn run(&self, model: &Path, solution: &Path) -> Result<(), String> {
-        let out = Command::new(&self.python)
+    /// Start the shim once for the models of one cell.
+    pub fn start(&self) -> Result<Session, String> {
+        let mut child = Command::new(&self.python)
             .arg(&self.script)
-            .arg(model)
-            .arg("-o")
-            .arg(solution)
+            .arg("--batch")
             .arg("--solver")
             .arg(&self.engine)
-            .stdout(Stdio::inherit())
-            .output()
+            .stdin(Stdio::piped())
+            .stdout(Stdio::piped())
+            .stderr(Stdio::inherit())
+            .spawn()
             .map_err(|e| format!("cannot start the solver {}: {e}", self.python.display()))?;
-        if !out.status.success() {
-            return Err(String::from_utf8_lossy(&out.stderr).trim().to_string());
-        }
-        Ok(())
+        let input = child.stdin.take().expect("piped");
+        let output = BufReader::new(child.stdout.take().expect("piped"));
+        Ok(Session { child, input: Some(input), output })
     }
+}
+
+/// One shim process that solves a cell's models in turn.
+pub struct Session {
+    child: Child,
+    input: Option<ChildStdin>,
+    output: BufReader<ChildStdout>,
+}
+
+impl Session {
+    /// Solve one model. A stage proved to have no solution is an outcome, not an error.
+    pub fn run(&mut self, model: &Model, scratch: &Path) -> Result<Outcome, String> {
+        let model_path = scratch.join("model").join(format!("{}.json", model.cell));
+        let solution_path = scratch.join("solution").join(format!("{}.json", model.cell));
+        write(&model_path, &model.to_json())?;
+        let _ = std::fs::remove_file(&solution_path);
+        let input = self.input.as_mut().expect("open until drop");
+        writeln!(input, "{}\t{}", model_path.display(), solution_path.display())
+            .and_then(|_| input.flush())
+            .map_err(|e| format!("the solver stopped taking models: {e}"))?;
+
+        // messages up to the end line of this model
+        let mut messages = Vec::new();
+        let code = loop {
+            let mut line = String::new();
+            let n = self.output.read_line(&mut line).map_err(|e| format!("cannot read the solver: {e}"))?;
+            if n == 0 {
+                return Err(format!("the solver ended before it answered; it said: {}", messages.join(" / ")));
+            }
+            let line = line.trim_end().to_string();
+            if let Some(code) = line.strip_prefix("solve: end ") {
+                break code.to_string();
+            }
+            messages.push(line);
+        };
+        let failure: Vec<String> = messages
+            .iter()
+            .filter(|m| !m.contains(": stage ") || m.contains(" ended "))
+            .filter(|m| !m.contains(": wrote "))
+            .cloned()
+            .collect();
+        match code.as_str() {
+            "0" => {
+                let text = std::fs::read_to_string(&solution_path).map_err(|e| format!("{}: {e}", solution_path.display()))?;
+                Ok(Outcome::Solved(Solution::parse(&text, model)?))
+            }
+            "1" => {
+                let text = failure.join("\n");
+                proof(&model.cell, &text).ok_or(text)
+            }
+            _ => Err(messages.join("\n")),
+        }
+    }
+}
+
+impl Drop for Session {
+    fn drop(&mut self) {
+        drop(self.input.take());
+        let _ = self.child.wait();
+    }
+}
+
+/// A proof that a stage has no solution, read from the shim's two lines that report it.
+fn proof(cell: &str, stderr: &str) -> Option<Outcome> {
+    let lines: Vec<&str> = stderr.lines().collect();
+    let [first, second] = lines.as_slice() else { return None };
+    let stage = first.strip_prefix(&format!("solve: {cell}: stage "))?.strip_suffix(" ended INFEASIBLE")?;
+    let rest = second.strip_prefix(&format!("solve: {cell}: proved after "))?;
+    let (conflicts, work) = rest.split_once(" conflicts, work ")?;
+    Some(Outcome::Infeasible {
+        stage: stage.to_string(),
+        conflicts: conflicts.parse().ok()?,
+        work: work.parse().ok()?,
+    })
 }
 
 fn write(path: &Path, text: &str) -> Result<(), String> {
@@ -85,23 +161,40 @@ fn make(job: &Job, scratch: &Path, solver: &Solver) -> Result<Layout, String> {
         (None, Some(draw)) => Ok(draw()),
         (None, None) => Err("no layout recipe".into()),
         (Some(spec), _) => {
-            let emitted = slice::emit(spec)?;
+            // refuse a bad plan before the solver starts
+            slice::check(spec)?;
+            let mut session = solver.start()?;
+            let searched = slice::search(spec, &mut |model| session.run(model, scratch))?;
+            let record = &searched.record;
+            for stage in &record.stages {
+                println!(
+                    "switchslice: {}: stage {} over {} runs, {} conflicts, work {} of {}",
+                    job.name, stage.name, stage.runs, stage.conflicts, stage.work, stage.limit
+                );
+            }
+            println!(
+                "switchslice: {}: length {} and balance {} over {} placements, solved in {:.1} s",
+                job.name,
+                record.length,
+                record.balance,
+                record.placements.len(),
+                started.elapsed().as_secs_f64()
+            );
             let model_path = scratch.join("model").join(format!("{}.json", job.name));
             let solution_path = scratch.join("solution").join(format!("{}.json", job.name));
-            write(&model_path, &emitted.model.to_json())?;
-            println!(
-                "switchslice: {}: model of {} variables and {} constraints",
-                job.name,
-                emitted.model.len(),
-                emitted.model.constraint_count()
-            );
-            solver.run(&model_path, &solution_path)?;
-            let text = std::fs::read_to_string(&solution_path).map_err(|e| format!("{}: {e}", solution_path.display()))?;
-            let sol = Solution::parse(&text, &emitted.model)?;
-            println!("switchslice: {}: solved in {:.1} s", job.name, started.elapsed().as_secs_f64());
-            slice::decode(&emitted, &sol)
+            let search_path = scratch.join("search").join(format!("{}.json", job.name));
+            write(&model_path, &searched.emitted.model.to_json())?;
+            write(&solution_path, &json(&searched.solution)?)?;
+            write(&search_path, &json(record)?)?;
+            slice::decode(&searched.emitted, &searched.solution)
         }
     }
+}
+
+fn json<T: serde::Serialize>(value: &T) -> Result<String, String> {
+    let mut text = serde_json::to_string_pretty(value).map_err(|e| e.to_string())?;
+    text.push('\n');
+    Ok(text)
 }
 
 /// The circuit and plan of a placed and routed cell.
@@ -112,7 +205,7 @@ pub fn spec_of(def: &CellDef) -> Result<slice::SliceSpec, String> {
     }
 }
 
-const VIEWS: [(&str, &str); 7] = [
+const VIEWS: [(&str, &str); 8] = [
     ("gds", "gds"),
     ("mag", "mag"),
     ("lef", "lef"),
@@ -120,6 +213,7 @@ const VIEWS: [(&str, &str); 7] = [
     ("verilog", "v"),
     ("model", "json"),
     ("solution", "json"),
+    ("search", "json"),
 ];
 
 /// Build every view of a cell into `out`.
@@ -128,8 +222,10 @@ pub fn build_cell(def: &CellDef, out: &Path, solver: &Solver) -> Result<(), Stri
 }
 
 /// Build the views of a test circuit read from a case file; it has no Verilog model.
-pub fn build_case(path: &Path, out: &Path, solver: &Solver) -> Result<String, String> {
-    let spec = slice::read_case(path)?;
+/// `units` asks for a height other than the case file's.
+pub fn build_case(path: &Path, out: &Path, solver: &Solver, units: Option<i64>) -> Result<String, String> {
+    let mut spec = slice::read_case(path)?;
+    spec.units = units.unwrap_or(spec.units);
     let job = Job {
         name: spec.circuit.name.clone(),
         circuit: spec.circuit.clone(),
@@ -184,7 +280,7 @@ fn build(job: &Job, out: &Path, solver: &Solver) -> Result<(), String> {
         Ok(())
     })();
     let _ = std::fs::remove_dir_all(&scratch);
-    result.map_err(|e| format!("{}: {e}", job.name))
+    result.map_err(|e| if e.starts_with(&format!("{}: ", job.name)) { e } else { format!("{}: {e}", job.name) })
 }
 
 /// Build every cell, `jobs` at a time, each with one solver thread and its own scratch folder.

@@ -7,7 +7,7 @@ use switchslice::cells;
 
 const USAGE: &str = "usage: switchslice cell NAME [--out DIR] [--solver cp-sat|z3]
        switchslice cells [--out DIR] [--jobs N]
-       switchslice case FILE [--out DIR] [--solver cp-sat|z3]
+       switchslice case FILE [--out DIR] [--units K] [--solver cp-sat|z3]
        switchslice model NAME [--units K]
        switchslice model --case FILE [--units K]
        switchslice check-lef [--out DIR]
@@ -70,7 +70,7 @@ fn run(args: &[String]) -> Result<(), String> {
             Ok(())
         }
         ["case", file] => {
-            let name = switchslice::build::build_case(std::path::Path::new(file), &out, &solver)?;
+            let name = switchslice::build::build_case(std::path::Path::new(file), &out, &solver, units)?;
             println!("switchslice: {name}: views written to {}", out.display());
             Ok(())
         }

@@ -145,6 +145,20 @@ impl Model {
         self.stages.last_mut().expect("a stage to hold in").hold = vars;
     }
 
+    /// Set the work limit of a stage.
+    pub fn set_work(&mut self, stage: &str, work: i64) {
+        if let Some(s) = self.stages.iter_mut().find(|s| s.name == stage) {
+            s.work = work;
+        }
+    }
+
+    /// Keep the stages up to and including this one.
+    pub fn keep_through(&mut self, stage: &str) {
+        if let Some(i) = self.stages.iter().position(|s| s.name == stage) {
+            self.stages.truncate(i + 1);
+        }
+    }
+
     pub fn stage_names(&self) -> Vec<&str> {
         self.stages.iter().map(|s| s.name.as_str()).collect()
     }

@@ -138,37 +138,117 @@ fn a_limit_one_short_of_the_benchmark_work_fails() {
     let root = PathBuf::from(env!("CARGO_MANIFEST_DIR"));
     let case = root.join("tests/cases/slices/inv_1.json");
     let text = std::fs::read_to_string(&case).unwrap();
-    let count = serde_json::from_str::<serde_json::Value>(&text).unwrap()["work"]["length"].as_i64().unwrap();
+    let doc: serde_json::Value = serde_json::from_str(&text).unwrap();
+    let count = doc["work"]["length"].as_i64().unwrap();
     let dir = scratch("limit");
     std::fs::create_dir_all(&dir).unwrap();
-    let model = dir.join("inv_1.json");
-    let emitted = Command::new(env!("CARGO_BIN_EXE_switchslice")).arg("model").arg("--case").arg(&case).output().unwrap();
-    assert!(emitted.status.success(), "{}", String::from_utf8_lossy(&emitted.stderr));
-    std::fs::write(&model, &emitted.stdout).unwrap();
-    let python = std::env::var_os("SWITCHSLICE_PYTHON").map(PathBuf::from).unwrap_or_else(|| root.join(".venv/bin/python"));
-    let solve = |limit: i64| {
-        Command::new(&python)
-            .arg(root.join("solver/solve.py"))
-            .arg(&model)
-            .arg("-o")
-            .arg(dir.join("solution.json"))
-            .args(["--work", &limit.to_string()])
-            .output()
-            .unwrap()
+    let build = |work: i64| {
+        let mut copy = doc.clone();
+        copy["work"]["length"] = work.into();
+        let path = dir.join("inv_1.json");
+        std::fs::write(&path, serde_json::to_string(&copy).unwrap()).unwrap();
+        Command::new(env!("CARGO_BIN_EXE_switchslice")).arg("case").arg(&path).arg("--out").arg(dir.join("out")).output().unwrap()
     };
 
-    // one thousandth short of the benchmark work fails in the length stage, naming the cell
-    let short = solve(count - 1);
-    println!("cli: inv_1 with work {} exits {:?}", count - 1, short.status.code());
-    let err = String::from_utf8_lossy(&short.stderr);
-    assert!(!short.status.success());
-    assert!(err.contains("solve: inv_1: stage length ended"), "{err}");
-    assert!(err.contains(&format!("work limit {} spent", count - 1)), "{err}");
+    // the case's own figure builds the cell, and the length stage's spent work is read back
+    let enough = build(count);
+    let out = String::from_utf8_lossy(&enough.stdout).to_string();
+    println!("cli: inv_1 with length work {count} exits {:?}", enough.status.code());
+    assert!(enough.status.success(), "{}", String::from_utf8_lossy(&enough.stderr));
+    let line = out.lines().find(|l| l.starts_with("switchslice: inv_1: stage length over ")).expect("a length total");
+    let spent: i64 = line.split(", work ").nth(1).unwrap().split(' ').next().unwrap().parse().unwrap();
+    assert!(line.ends_with(&format!(" of {}", 4 * count)), "{line}");
+    assert!(spent <= 4 * count);
+    assert!(out.contains("length 8164 and balance"), "{out}");
 
-    // the benchmark count is rounded, so one thousandth over it closes the stage
-    let enough = solve(count + 1);
-    let out = String::from_utf8_lossy(&enough.stdout);
-    println!("cli: inv_1 with work {}: {}", count + 1, out.lines().next().unwrap_or(""));
-    assert!(out.contains(&format!("solve: inv_1: stage length OPTIMAL objective 8164 conflicts 387 work {count}")), "{out}");
+    // a limit below the spent work, at most four thousandths short, fails with the cell and stage
+    let short_work = (spent - 1) / 4;
+    let short = build(short_work);
+    let err = String::from_utf8_lossy(&short.stderr);
+    println!("cli: inv_1 with length limit {} of {spent} exits {:?}", 4 * short_work, short.status.code());
+    assert!(!short.status.success());
+    assert!(4 * short_work < spent && 4 * short_work >= spent - 4);
+    assert!(err.contains("inv_1: ") && (err.contains("stage length ended") || err.contains("stage length spent")), "{err}");
+    let _ = std::fs::remove_dir_all(&dir);
+}
+
+/// Every place of MN0 in two_gates, with MP0 held: the listed ones with their bounds, and the others.
+fn two_gates() -> (switchslice::slice::SliceSpec, Vec<(i64, Vec<switchslice::slice::Place>)>, Vec<switchslice::slice::Place>) {
+    use switchslice::slice::{bound, read_case, routed_nets, Grid};
+    let root = PathBuf::from(env!("CARGO_MANIFEST_DIR"));
+    let spec = read_case(&root.join("tests/cases/slices/two_gates.json")).unwrap();
+    let nets = routed_nets(&spec);
+    let mut router = bound::Router::new(&spec, &nets);
+    let listed = bound::placements(&mut router, i64::MAX / 8).placements;
+    let refused = Grid::new(1)
+        .places()
+        .into_iter()
+        .filter(|p| !listed.iter().any(|(_, at)| at[0] == *p))
+        .collect();
+    (spec, listed, refused)
+}
+
+fn case_with_hints(spec: &switchslice::slice::SliceSpec, at: &[switchslice::slice::Place], path: &PathBuf) {
+    let root = PathBuf::from(env!("CARGO_MANIFEST_DIR"));
+    let text = std::fs::read_to_string(root.join("tests/cases/slices/two_gates.json")).unwrap();
+    let mut doc: serde_json::Value = serde_json::from_str(&text).unwrap();
+    let hints: Vec<serde_json::Value> = spec
+        .circuit
+        .devices
+        .iter()
+        .zip(at)
+        .map(|(d, p)| serde_json::json!({"device": d.name, "unit": p.unit, "slot": p.slot, "source_left": p.source_left}))
+        .collect();
+    doc["hints"] = hints.into();
+    std::fs::write(path, serde_json::to_string(&doc).unwrap()).unwrap();
+}
+
+#[test]
+fn every_listed_placement_routes_at_or_above_its_bound() {
+    let (spec, listed, refused) = two_gates();
+    println!("cli: two_gates lists {} placements and refuses {}", listed.len(), refused.len());
+    assert_eq!(listed.len(), 6);
+    let dir = scratch("bounds");
+    std::fs::create_dir_all(&dir).unwrap();
+
+    // each placement alone: the search refuses a solved length under the bound
+    for (bound, at) in &listed {
+        let path = dir.join("two_gates.json");
+        case_with_hints(&spec, at, &path);
+        let run = Command::new(env!("CARGO_BIN_EXE_switchslice")).arg("case").arg(&path).arg("--out").arg(dir.join("out")).output().unwrap();
+        let out = String::from_utf8_lossy(&run.stdout);
+        let err = String::from_utf8_lossy(&run.stderr);
+        let line = out.lines().find(|l| l.contains("length ") && l.contains(" and balance ")).unwrap_or("");
+        println!("cli: MN0 at {:?} bound {bound}: {line}{err}", at[0]);
+        assert!(!err.contains("the bound is wrong"), "{err}");
+        assert!(run.status.success() || err.contains("no placement of the fingers can be routed"), "{err}");
+        if run.status.success() {
+            let length: i64 = line.split("length ").nth(1).unwrap().split(' ').next().unwrap().parse().unwrap();
+            assert!(length >= *bound);
+        }
+    }
+    let _ = std::fs::remove_dir_all(&dir);
+}
+
+#[test]
+fn every_refused_placement_is_infeasible_in_the_model() {
+    let (spec, _, refused) = two_gates();
+    assert_eq!(refused.len(), 2);
+    let root = PathBuf::from(env!("CARGO_MANIFEST_DIR"));
+    let python = std::env::var_os("SWITCHSLICE_PYTHON").map(PathBuf::from).unwrap_or_else(|| root.join(".venv/bin/python"));
+    let dir = scratch("refused");
+    std::fs::create_dir_all(&dir).unwrap();
+    let mp0 = spec.hints[0].clone();
+    let held = switchslice::slice::Place { unit: mp0.unit, slot: mp0.slot, source_left: mp0.source_left.unwrap() };
+    for at in refused {
+        let pinned = switchslice::slice::bound::pinned(&spec, &[at, held]);
+        let model = switchslice::slice::emit(&pinned).unwrap().model;
+        let path = dir.join("model.json");
+        std::fs::write(&path, model.to_json()).unwrap();
+        let run = Command::new(&python).arg(root.join("solver/solve.py")).arg(&path).arg("-o").arg(dir.join("solution.json")).output().unwrap();
+        let err = String::from_utf8_lossy(&run.stderr);
+        println!("cli: MN0 at {at:?} under MP0's gate column: {}", err.lines().next().unwrap_or(""));
+        assert!(err.contains("stage length ended INFEASIBLE"), "{err}");
+    }
     let _ = std::fs::remove_dir_all(&dir);
 }

@@ -69,8 +69,44 @@ def test_infeasible_fails(tmp_path, solver):
     output = tmp_path / "infeasible.json"
     result = solve(CASES / "infeasible.json", output, "--solver", solver)
     assert result.returncode == 1
-    assert result.stderr == "solve: infeasible: stage length ended INFEASIBLE\n"
+    lines = result.stderr.splitlines()
+    assert lines[0] == "solve: infeasible: stage length ended INFEASIBLE"
+    assert len(lines) == 2
+    assert lines[1].startswith("solve: infeasible: proved after ")
+    assert lines[1].endswith(" work 0") or solver == "cp-sat"
     assert list(tmp_path.iterdir()) == []
+
+
+def test_batch_answers_each_model_in_turn(tmp_path):
+    print("test: one batch process solves, refuses and solves again")
+    lines = [
+        f"{CASES / 'two_stage.json'}\t{tmp_path / 'first.json'}",
+        f"{CASES / 'infeasible.json'}\t{tmp_path / 'second.json'}",
+        "no tab here",
+        f"{CASES / 'two_stage.json'}\t{tmp_path / 'third.json'}",
+    ]
+    result = subprocess.run(
+        [sys.executable, str(SOLVE), "--batch"],
+        input="\n".join(lines) + "\n",
+        capture_output=True,
+        text=True,
+        timeout=60,
+    )
+    assert result.returncode == 0, result.stderr
+    ends = [line for line in result.stdout.splitlines() if line.startswith("solve: end ")]
+    assert ends == ["solve: end 0", "solve: end 1", "solve: end 2", "solve: end 0"]
+    assert "solve: infeasible: stage length ended INFEASIBLE" in result.stdout
+    assert "is not MODEL<tab>OUTPUT" in result.stdout
+    assert objectives(load(tmp_path / "first.json")) == [("count", 3), ("cost", 4)]
+    assert load(tmp_path / "third.json")["values"] == [2, 1]
+    assert not (tmp_path / "second.json").exists()
+
+
+def test_batch_takes_no_model(tmp_path):
+    print("test: --batch with a model named is refused")
+    result = solve(CASES / "two_stage.json", tmp_path / "x.json", "--batch")
+    assert result.returncode == 2
+    assert "--batch takes no model" in result.stderr
 
 
 def test_conflict_limit(tmp_path):

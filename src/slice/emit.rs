@@ -74,9 +74,20 @@ struct Terminal {
     strips: Vec<(Option<usize>, Vec<Vertex>)>,
 }
 
+/// Nodes of each net that a solution no longer than a known length can use, and that length. A node
+/// whose least tree through it is longer than the net's share of the length is left out.
+#[derive(Clone, Debug, Default)]
+pub struct Within {
+    pub length: i64,
+    /// A length proved to be the least, which the solution must then reach exactly.
+    pub floor: Option<i64>,
+    pub nodes: BTreeMap<String, std::collections::BTreeSet<(Plane, Vertex)>>,
+}
+
 struct Ctx<'a> {
     m: Model,
     spec: &'a SliceSpec,
+    within: Option<&'a Within>,
     grid: Grid,
     nets: Vec<String>,
     ports: Vec<String>,
@@ -89,6 +100,12 @@ impl Ctx<'_> {
 
     fn sum(&self, names: impl IntoIterator<Item = String>) -> Terms {
         names.into_iter().filter_map(|n| self.m.get(&n)).map(|i| (i, 1)).collect()
+    }
+
+    /// Whether a net may use a node: the grid allows it, and a known length does not rule it out.
+    fn usable(&self, plane: Plane, v: Vertex, net: &str) -> bool {
+        self.grid.allowed(plane, v, net)
+            && self.within.map_or(true, |w| w.nodes.get(net).map_or(true, |n| n.contains(&(plane, v))))
     }
 
     fn devices(&self) -> &[Device] {
@@ -114,7 +131,7 @@ impl Ctx<'_> {
 }
 
 /// Routed nets: every device terminal's net, then signal ports; bodies are not routed.
-fn routed_nets(spec: &SliceSpec) -> Vec<String> {
+pub fn routed_nets(spec: &SliceSpec) -> Vec<String> {
     let c = &spec.circuit;
     let mut nets: Vec<String> = Vec::new();
     for d in &c.devices {
@@ -133,10 +150,16 @@ fn routed_nets(spec: &SliceSpec) -> Vec<String> {
 }
 
 pub fn emit(spec: &SliceSpec) -> Result<Emitted, String> {
+    emit_within(spec, None)
+}
+
+/// The model of a cell, left to the nodes and length that `within` allows.
+pub fn emit_within(spec: &SliceSpec, within: Option<&Within>) -> Result<Emitted, String> {
     check(spec)?;
     let mut cx = Ctx {
         m: Model::new(&spec.circuit.name, SEED),
         spec,
+        within,
         grid: super::Grid::new(spec.units),
         nets: routed_nets(spec),
         ports: spec.circuit.signal_ports().iter().map(|p| p.name.clone()).collect(),
@@ -241,7 +264,7 @@ fn occupancy(cx: &mut Ctx) {
         for plane in [Plane::Li, Plane::M1] {
             let mut any = Vec::new();
             for n in &nets {
-                if grid.allowed(plane, v, n) {
+                if cx.usable(plane, v, n) {
                     any.push((cx.m.boolean(occ(plane, v, n)), 1));
                 }
             }
@@ -257,8 +280,8 @@ fn occupancy(cx: &mut Ctx) {
                 continue;
             }
             for n in &nets {
-                let ok_a = ra.map_or(grid.allowed(plane, a, n), |r| r == n);
-                let ok_b = rb.map_or(grid.allowed(plane, b, n), |r| r == n);
+                let ok_a = ra.map_or(cx.usable(plane, a, n), |r| r == n);
+                let ok_b = rb.map_or(cx.usable(plane, b, n), |r| r == n);
                 if !(ok_a && ok_b) {
                     continue;
                 }
@@ -299,10 +322,10 @@ fn ports(cx: &mut Ctx) {
         let mut one = Vec::new();
         for v in grid.vertices() {
             let on_plan = v.1 == plan.row && plan.track.map_or(true, |k| k == v.0);
+            let Some(o) = cx.id(&occ(Plane::M1, v, &n)) else { continue };
             if on_plan && grid.port_allowed(v) {
                 let id = cx.m.boolean(port(v, &n));
                 one.push((id, 1));
-                let o = cx.id(&occ(Plane::M1, v, &n)).unwrap();
                 cx.m.implies("port_m1", id, o);
             }
         }
@@ -732,6 +755,12 @@ fn stages(cx: &mut Ctx, paths: &[(Vec<String>, Terms)]) -> Result<(), String> {
             length.push((i, MET1_PITCH));
         } else if n.starts_with("c_") {
             length.push((i, 1));
+        }
+    }
+    if let Some(w) = cx.within {
+        cx.m.le("length_within", length.clone(), w.length);
+        if let Some(floor) = w.floor {
+            cx.m.ge("length_floor", length.clone(), floor);
         }
     }
     let limit = cx.spec.limit("length")?;

@@ -1,13 +1,16 @@
 // Slice placement and routing model
 
+pub mod bound;
 mod case;
 mod decode;
 mod emit;
 mod grid;
+mod search;
 
 pub use case::read_case;
 pub use decode::decode;
-pub use emit::{emit, Emitted};
+pub use emit::{emit, emit_within, routed_nets, Emitted, Within};
+pub use search::{search, Outcome, Record, Run, Searched};
 pub use grid::{diff_span, max_width, strip, Grid, Pin, Place, Plane, Vertex, SLOTS};
 
 use crate::circuit::{Circuit, Kind};

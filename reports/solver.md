@@ -8,76 +8,105 @@ machine and are given only as a guide.
 
 ## Library
 
-`switchslice cells` (and `make`) builds each cell with the limits its module
-states: four times the benchmark work of each stage, in thousandths of
-CP-SAT's deterministic time.
+`switchslice cells` (and `make`) builds each cell by the placement search of
+`doc/spec.rst`: placements in the order of their routing bound, each solved
+with every finger held and its length capped, then the balance stage on every
+placement of least length. The runs of a stage share a budget of four times
+the stage's benchmark work, in thousandths of CP-SAT's deterministic time.
+The figures are from `target/release/switchslice cell inv_2` at the commit
+that adds this section.
 
-| Cell | Units | Fingers | Placement | Variables | Constraints | Stage | Search | Status | Conflicts | Work | Objective |
+| Cell | Units | Fingers | Placement | Variables | Constraints | Root bound | Stage | Runs | Conflicts | Work | Objective |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| inv_2 | 1 | 4 | fixed by hints | 9,651 | 13,094 | length | LP | OPTIMAL | 221 | 4,005 | 13,607 |
-| inv_2 | | | | | | balance | LP | OPTIMAL | 3,194 | 16,210 | 1,003 |
+| inv_2 | 1 | 4 | fixed by hints | 9,316 | 12,676 | 11,904 | length | 2 | 553 | 3,233 | 13,607 |
+| inv_2 | | | | | | | balance | 1 | 2,054 | 7,592 | 1,003 |
 | tapslice | 1 | no model | | | | | | | | | |
 
-inv_2 solved both stages in about 45 s on an idle machine, and two solves of
-its model gave the same conflicts and work. The length optimum, 13,607, is
-the same as the first generator's (40 edges and 7 mcons), which took
-7 min 18 s for three stages. The balance optimum is 100.3 ohm of wiring
-mismatch between MP0's and MN0's paths (the objective is in tenths of an ohm),
-exact now that the dead band is gone and each path stops at the first vertex
-of its terminal.
+inv_2 took 44 s for both stages, against about 45 s for the whole-cell model
+of the previous change and 7 min 18 s for the first generator. The length
+optimum, 13,607 (40 edges and 7 mcons), and the balance optimum, 100.3 ohm,
+are the same as before, and the rebuilt LEF is the committed one byte for
+byte. The first length run, capped at the bound plus eight edges, found
+13,607; the second is the length stage of the balance run, which holds the
+length at that value.
 
 ## Benchmark
 
-`make bench-solver` emits and solves the circuits in `tests/cases/bench/`
-(free placement) and the two-unit test circuits in `tests/cases/slices/`
-(fingers fixed by hints), each with the pin plan in its case file. The table
-is the output of `make bench-solver` for the commit that adds this report;
-the work limit of each stage is four times the work in the case file (a case
-that has not closed carries 30,000, the budget it was measured with, or 25,000
-for twounit_buf's length). Each stage shows
-its status, objective, conflicts and work.
-Wall is the solver's time for all stages of one case, with the six cases
-solved at once.
+`make bench-solver` builds the circuits in `tests/cases/bench/` (free
+placement) and the two-unit test circuits in `tests/cases/slices/` (fingers
+fixed by hints) with `switchslice case`, each with the pin plan and the
+benchmark work in its case file. The table is the output of
+`solver/bench.py --jobs 6` for the commit that adds this report, with the six
+cases built at once on the development machine (the bench took 792 s), except
+the row of booth_sel_1, which the next section explains. Each stage shows its
+status, objective, runs, conflicts and work. The root bound is the least
+bound of any placement, and Variables and Constraints are those of the model
+of the placement that was kept.
 
-| Case | Units | Fingers | Placement | Nets | Variables | Constraints | Root LP bound | length | balance | Wall (s) | One unit fewer |
-| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| inv_2 | 1 | 4 | free | 4 | 7,295 | 13,548 | 5,591.1 | FEASIBLE / 645,238 / 120,000 | not run | 378.3 | none (one unit) |
-| mux2p_1 | 1 | 6 | free | 8 | 11,557 | 22,250 | not reached in 100,000 iterations | OPTIMAL 19,048 / 69,135 / 15,167 | OPTIMAL 1,783 / 140 / 147 | 57.8 | none (one unit) |
-| xor2x_1 | 2 | 10 | free | 8 | 25,897 | 50,144 | not reached in 100,000 iterations | UNKNOWN / 690,927 / 120,000 | not run | 471.8 | ruled out by finger count |
-| booth_sel_1 | 2 | 14 | free | 12 | 35,491 | 70,068 | not reached in 100,000 iterations | UNKNOWN / 518,042 / 120,000 | not run | 458.4 | ruled out by finger count |
-| twounit_inv | 2 | 4 | fixed | 4 | 24,365 | 32,464 | 16,665.0 | OPTIMAL 16,665 / 2,788 / 27,691 | OPTIMAL 0 / 0 / 4 | 191.8 | not asked (a test circuit, tall on purpose) |
-| twounit_buf | 2 | 6 | fixed | 5 | 29,772 | 39,348 | 18,707.0 | OPTIMAL 18,709 / 11,238 / 96,066 | FEASIBLE / 55 / 4,000 | 682.4 | not asked (a test circuit, tall on purpose) |
+| Case | Units | Fingers | Placement | Nets | Placements listed | Root bound | Variables | Constraints | length | balance | Wall (s) | One unit fewer |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| inv_2 | 1 | 4 | free | 4 | 70 | 11,564 | 5,567 | 7,960 | OPTIMAL 13,607 / 28 / 3,001 / 19,552 | OPTIMAL 0 / 6 / 6,978 / 15,022 | 189.3 | none (one unit) |
+| mux2p_1 | 1 | 6 | free | 8 | 16 | 15,986 | 15,471 | 20,639 | OPTIMAL 19,048 / 10 / 1,400 / 12,488 | OPTIMAL 1,783 / 1 / 109 / 182 | 81.0 | none (one unit) |
+| xor2x_1 | 2 | 10 | free | 8 | 803 | 28,227 | 18,276 | 25,144 | OPTIMAL 29,250 / 26 / 12,256 / 120,865 | OPTIMAL 253 / 1 / 3,167 / 19,784 | 791.8 | ruled out by finger count |
+| booth_sel_1 | 2 | 14 | free | 12 |  |  |  |  | ERROR / 0 / 0 / 0 | not run | 372.8 | ruled out by finger count |
+| twounit_inv | 2 | 4 | fixed | 4 | 1 | 16,665 | 2,633 | 4,218 | OPTIMAL 16,665 / 2 / 944 / 9,651 | OPTIMAL 0 / 1 / 0 / 0 | 71.3 | not asked (a test circuit, tall on purpose) |
+| twounit_buf | 2 | 6 | fixed | 5 | 1 | 18,025 | 12,693 | 17,954 | OPTIMAL 18,709 / 2 / 3,290 / 30,665 | OPTIMAL 244 / 1 / 3,924 / 17,437 | 270.9 | not asked (a test circuit, tall on purpose) |
 
-Total conflict count: 1,937,563
+Total conflict count: 35,069
 
-Every stage that ended FEASIBLE or UNKNOWN spent its work limit without a
-proof, so `make bench-solver` exits non-zero. These are the open figures of the benchmark:
+The conflicts are those of every run of every stage, the length stage of the
+balance runs included. Against the whole-cell models of the previous change
+(1,937,563 conflicts, three cases without a proof) every case but booth_sel_1
+now closes at every stage. The times set as targets (60 s for a one-unit case
+and 5 minutes for a two-unit one, on one thread) are met by mux2p_1 and
+twounit_buf only when the machine is otherwise idle, and missed by inv_2
+(189 s in this run, 149 s in a run of four cases at once) and xor2x_1
+(792 s). With six cases on eight cores that are also running other work, the
+wall times are longer than those of one case alone.
 
-- inv_2 with free placement: the length stage is not proved within its
-  work limit. No search proved it within 300 s in the runs below.
-- xor2x_1 and booth_sel_1, the two-unit circuits with free placement: the
-  length stage finds no layout within its work limit.
-- twounit_buf (two units, fixed placement, six fingers): the length stage
-  closed at 18,709 only after 11,238 conflicts and 682 s, and the balance
-  stage is not proved within its work limit.
-- The root LP bound of mux2p_1, xor2x_1 and booth_sel_1 is not reached within
-  100,000 GLOP iterations. These models carry trees, whose depth labels give
-  a weak and slow relaxation; the bound is a figure of the table only.
+### booth_sel_1
 
-Both two-unit benchmark circuits are ruled out at one unit by their finger
-runs, so no one-unit-fewer model had to be solved.
+In the bench run above, booth_sel_1 stopped at the limit of 5,000,000 search
+nodes of that commit's listing, before any solver run. Its listing needed
+about 22 million nodes before it found a placement, because each pass below
+the root bound walks every branch again, and the exact tree over seven or
+eight terminals of a supply net cost about 5 ms at each new set of terminals.
+Bounding a net over its root and first four terminals inside the search,
+doubling the step while nothing is listed, and a limit of 60,000,000 nodes
+are in the commit that adds this report (the pass at length 35,360 fell from
+298 s to 22 s with 3 % more nodes). The figures of booth_sel_1 with this
+listing are given below when its run ends.
 
-The z3 cross-check of the smallest case was run on inv_1
-(`tests/cases/slices/inv_1.json`, two fingers fixed, the smallest circuit the
-crate takes): z3 gave up its length stage at an rlimit of 100,000,000 after
-280 s, where CP-SAT proved 8,164 in 387 conflicts. No bench circuit has been
-cross-checked by z3, so the test that the smallest benchmark case gives the
-same optimum under z3 is not met.
+## Placement search
 
-## What was measured
+Each change was judged on the runs below, all of them by `switchslice case`
+on the case files named, on the development machine while other searches ran.
 
-Each change was judged on the benchmark circuits. Unless a row says
-otherwise, the pin plan fixes every port's row and track.
+| Change | Case | Result |
+|---|---|---|
+| First bound: a rail's vertices not joined to one another | twounit_inv, hinted | bound 19,384 above the proved optimum 16,665; caught by the test against proved optima and fixed |
+| Bound fixed; each run a new shim process | mux2p_1, free | OPTIMAL 19,048 and 1,783 in 10 length runs (1,402 conflicts, work 12,483), 72 s |
+| The same | inv_2, free | length OPTIMAL 13,607 in 22 runs; balance stopped at the case file's old budget of 4,000 |
+| One shim process a cell | mux2p_1, free | 60.5 s for the same runs |
+| Twins ordered for the listing, every order of a named group for the balance | inv_2, free | OPTIMAL 13,607 and 0 over 70 placements, 28 length and 6 balance runs, 149 s |
+| The same | twounit_buf, hinted | OPTIMAL 18,709 and 244 in 233 s; the whole-cell model took 682 s for the length and did not prove the balance |
+| The same | twounit_inv, hinted | OPTIMAL 16,665 and 0 in 48 s, against 192 s |
+| The same | xor2x_1, free | OPTIMAL 29,250 and 253 over 803 placements, 26 length runs (work 120,865), 754 s; the first three runs took 110,000 of that work, the other 23 were proved in presolve or in under 3,000 each |
+| Bound of the whole set of terminals inside the listing | booth_sel_1, free | listing not finished in 25 minutes of one core |
+
+A bound that is too high would prune a placement unseen, so the crate's tests
+compare the bounds of the hinted test circuits with their proved optima, and
+`tests/cli.rs` solves every listed placement of the two_gates test circuit
+alone and checks that none routes under its bound (six placements, each
+length 0 to 7 edges over its bound), and that the two placements that the
+listing refuses are INFEASIBLE in the model.
+
+## Whole-cell models (previous change)
+
+These rows are from the whole-cell models that the previous change built,
+before the placement search. Each change was judged on the benchmark
+circuits. Unless a row says otherwise, the pin plan fixes every port's row and
+track.
 
 mux2p_1 (six fingers, free placement), length stage:
 
@@ -137,14 +166,16 @@ builds the library with one job and with eight and compares every view byte
 for byte, and signoff's rebuilt check compares the committed views with a
 rebuild.
 
-## Conflict limits
+## Work budgets
 
 CP-SAT applies `max_number_of_conflicts` to each of its inner searches apart,
-so it does not bound a stage: inv_1's length stage closed at 387 conflicts
-under a limit of 386. The limits are therefore on deterministic time, which
-bounds the whole stage and repeats with one worker: one thousandth short of
-inv_1's benchmark work (1,561) fails its length stage and one thousandth over
-closes it (`tests/cli.rs`).
+so it does not bound a stage: inv_1's length stage once closed at 387
+conflicts under a limit of 386. The budgets are therefore on deterministic
+time, which repeats with one worker, and a stage's budget covers all of its
+runs. inv_1 (`tests/cases/slices/inv_1.json`) spends 1,177 thousandths over
+its two length runs. Its case file holds 295, a budget of 1,180, which builds
+it, and `tests/cli.rs` builds it again with 294, a budget of 1,176, which
+fails the length stage with the cell's name.
 
 ## Circuits the template cannot hold in one unit
 
