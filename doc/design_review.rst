@@ -377,9 +377,11 @@ formulation.
      - medium
      - With no routable placement the cap would rise forever and the build
        would end on a spent budget.
-     - Fixed. A placement's second try has no cap, so a second INFEASIBLE
-       proves it cannot be routed, and the build fails with "no placement of
-       the fingers can be routed" (tested with a fake solver).
+     - Fixed. While no layout is known the slack over a placement's key
+       doubles after every INFEASIBLE run, up to the longest length any
+       layout could have, where INFEASIBLE proves the placement cannot be
+       routed, and the build fails with "no placement of the fingers can be
+       routed" (tested with a fake solver).
    * - 34
      - medium
      - The balance sees only one routing of the held nets, pairs of twins

@@ -7,8 +7,8 @@ use super::SliceSpec;
 use crate::model::{Model, Solution};
 use serde::Serialize;
 
-/// Length added to a placement's bound for its first run, when no layout is known yet. A run that
-/// proves nothing fits raises the placement's bound past that length and tries again.
+/// Length added to a placement's key for its run while no layout is known; it doubles after each
+/// run that proves nothing fits.
 pub const STEP: i64 = 8 * EDGE;
 
 /// Search nodes that the placement search may visit over all of its passes.
@@ -154,6 +154,7 @@ pub fn search(spec: &SliceSpec, run: &mut dyn FnMut(&Model) -> Result<Outcome, S
     let mut root_bound: Option<i64> = None;
     let mut best: Option<i64> = None;
     let mut limit = 0;
+    let mut slack = STEP;
 
     // length: placements in order of bound, each run within the best length found
     loop {
@@ -176,12 +177,12 @@ pub fn search(spec: &SliceSpec, run: &mut dyn FnMut(&Model) -> Result<Outcome, S
                 .min_by(|(_, a), (_, b)| (a.key, a.bound, &a.at).cmp(&(b.key, b.bound, &b.at)))
                 .map(|(i, _)| i);
             let Some(i) = open else { break };
-            // A placement that found no layout within its first cap is tried with no cap at all, so
-            // a second INFEASIBLE proves it cannot be routed.
+            // While no layout is known the slack over a placement's key doubles after every
+            // INFEASIBLE run, so a first layout is found in few runs; a run at the longest
+            // possible length that ends INFEASIBLE proves the placement cannot be routed.
             let cap = match best {
                 Some(b) => b,
-                None if candidates[i].key > candidates[i].bound => most,
-                None => candidates[i].key + STEP,
+                None => (candidates[i].key + slack).min(most),
             };
             let fixed = pinned(spec, &candidates[i].at);
             let placed: Vec<_> = spec.circuit.devices.iter().zip(candidates[i].at.iter().copied()).collect();
@@ -229,6 +230,9 @@ pub fn search(spec: &SliceSpec, run: &mut dyn FnMut(&Model) -> Result<Outcome, S
                     candidates[i].key = cap + 1;
                     if cap >= most {
                         candidates[i].length = Some(i64::MAX);
+                    }
+                    if best.is_none() {
+                        slack = slack.saturating_mul(2);
                     }
                 }
             }

@@ -36,46 +36,57 @@ length at that value.
 placement) and the two-unit test circuits in `tests/cases/slices/` (fingers
 fixed by hints) with `switchslice case`, each with the pin plan and the
 benchmark work in its case file. The table is the output of
-`solver/bench.py --jobs 6` for the commit that adds this report, with the six
-cases built at once on the development machine (the bench took 792 s), except
-the row of booth_sel_1, which the next section explains. Each stage shows its
-status, objective, runs, conflicts and work. The root bound is the least
-bound of any placement, and Variables and Constraints are those of the model
-of the placement that was kept.
+`solver/bench.py --jobs 5 --cases inv_2 mux2p_1 xor2x_1 twounit_inv
+twounit_buf` for the commit that adds this report, with the five cases built
+at once on the development machine while a booth_sel_1 search ran beside them
+(the bench took 799 s). booth_sel_1 is left out of the table and of the total,
+for the reason in the next section. Each stage shows its status, objective,
+runs, conflicts and work. The root bound is the least bound of any placement,
+and Variables and Constraints are those of the model of the placement that was
+kept.
 
 | Case | Units | Fingers | Placement | Nets | Placements listed | Root bound | Variables | Constraints | length | balance | Wall (s) | One unit fewer |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| inv_2 | 1 | 4 | free | 4 | 70 | 11,564 | 5,567 | 7,960 | OPTIMAL 13,607 / 28 / 3,001 / 19,552 | OPTIMAL 0 / 6 / 6,978 / 15,022 | 189.3 | none (one unit) |
-| mux2p_1 | 1 | 6 | free | 8 | 16 | 15,986 | 15,471 | 20,639 | OPTIMAL 19,048 / 10 / 1,400 / 12,488 | OPTIMAL 1,783 / 1 / 109 / 182 | 81.0 | none (one unit) |
-| xor2x_1 | 2 | 10 | free | 8 | 803 | 28,227 | 18,276 | 25,144 | OPTIMAL 29,250 / 26 / 12,256 / 120,865 | OPTIMAL 253 / 1 / 3,167 / 19,784 | 791.8 | ruled out by finger count |
-| booth_sel_1 | 2 | 14 | free | 12 |  |  |  |  | ERROR / 0 / 0 / 0 | not run | 372.8 | ruled out by finger count |
-| twounit_inv | 2 | 4 | fixed | 4 | 1 | 16,665 | 2,633 | 4,218 | OPTIMAL 16,665 / 2 / 944 / 9,651 | OPTIMAL 0 / 1 / 0 / 0 | 71.3 | not asked (a test circuit, tall on purpose) |
-| twounit_buf | 2 | 6 | fixed | 5 | 1 | 18,025 | 12,693 | 17,954 | OPTIMAL 18,709 / 2 / 3,290 / 30,665 | OPTIMAL 244 / 1 / 3,924 / 17,437 | 270.9 | not asked (a test circuit, tall on purpose) |
+| inv_2 | 1 | 4 | free | 4 | 159 | 11,564 | 5,567 | 7,960 | OPTIMAL 13,607 / 28 / 3,128 / 20,907 | OPTIMAL 0 / 6 / 6,978 / 15,022 | 176.4 | none (one unit) |
+| mux2p_1 | 1 | 6 | free | 8 | 16 | 15,986 | 15,471 | 20,639 | OPTIMAL 19,048 / 10 / 1,597 / 14,319 | OPTIMAL 1,783 / 1 / 109 / 182 | 78.9 | none (one unit) |
+| xor2x_1 | 2 | 10 | free | 8 | 7,647 | 28,227 | 18,276 | 25,144 | OPTIMAL 29,250 / 26 / 12,256 / 120,865 | OPTIMAL 253 / 1 / 3,167 / 19,784 | 798.6 | ruled out by finger count |
+| twounit_inv | 2 | 4 | fixed | 4 | 1 | 16,665 | 2,633 | 4,218 | OPTIMAL 16,665 / 2 / 944 / 9,651 | OPTIMAL 0 / 1 / 0 / 0 | 59.0 | not asked (a test circuit, tall on purpose) |
+| twounit_buf | 2 | 6 | fixed | 5 | 1 | 18,025 | 12,693 | 17,954 | OPTIMAL 18,709 / 2 / 3,290 / 30,665 | OPTIMAL 244 / 1 / 3,924 / 17,437 | 251.1 | not asked (a test circuit, tall on purpose) |
 
-Total conflict count: 35,069
+Total conflict count: 35,393
 
 The conflicts are those of every run of every stage, the length stage of the
 balance runs included. Against the whole-cell models of the previous change
 (1,937,563 conflicts, three cases without a proof) every case but booth_sel_1
 now closes at every stage. The times set as targets (60 s for a one-unit case
-and 5 minutes for a two-unit one, on one thread) are met by mux2p_1 and
-twounit_buf only when the machine is otherwise idle, and missed by inv_2
-(189 s in this run, 149 s in a run of four cases at once) and xor2x_1
-(792 s). With six cases on eight cores that are also running other work, the
-wall times are longer than those of one case alone.
+and 5 minutes for a two-unit one, on one thread) are met by twounit_inv and
+twounit_buf, and missed by inv_2 (176 s), mux2p_1 (79 s) and xor2x_1 (799 s)
+in this run. With five cases and another search on eight cores that also ran
+other work, each wall time is longer than that of one case alone (mux2p_1
+took 60.5 s in a run of four cases).
 
 ### booth_sel_1
 
-In the bench run above, booth_sel_1 stopped at the limit of 5,000,000 search
-nodes of that commit's listing, before any solver run. Its listing needed
-about 22 million nodes before it found a placement, because each pass below
-the root bound walks every branch again, and the exact tree over seven or
-eight terminals of a supply net cost about 5 ms at each new set of terminals.
-Bounding a net over its root and first four terminals inside the search,
-doubling the step while nothing is listed, and a limit of 60,000,000 nodes
-are in the commit that adds this report (the pass at length 35,360 fell from
-298 s to 22 s with 3 % more nodes). The figures of booth_sel_1 with this
-listing are given below when its run ends.
+booth_sel_1 (14 fingers, 12 nets, two units) is not proved. Its least
+placement bound is 40,130, and the two placements with the least bounds have
+no layout within 8 and 16 edges over their bounds (runs of 41,254 and 58,312
+thousandths of work). The bound leaves out every other net and every spacing
+family, and for this circuit the gap to the least layout is larger than for
+any other case, so many placements have to be proved one by one. A
+Lagrangian bound over the one-net-a-vertex rule was tried on the first three
+placements of inv_2, xor2x_1 and booth_sel_1 and raised none of them by more
+than one edge, so the gap comes from the contact and pad spacing families,
+not from nets sharing vertices. A search of booth_sel_1 with a budget of
+2,400,000 thousandths was still running when this report was written.
+
+Its listing was the first obstacle. In an earlier bench run it stopped at a
+limit of 5,000,000 search nodes before any solver run, because each pass
+below the root bound walked every branch again and the exact tree over seven
+or eight terminals of a supply net cost about 5 ms at each new set of
+terminals. Bounding a net over its root and first four terminals inside the
+search, doubling the step while nothing is listed, and a limit of 60,000,000
+nodes brought the pass at length 35,360 from 298 s to 22 s with 3 % more
+nodes, and the whole listing to about 30 s.
 
 ## Placement search
 
@@ -93,6 +104,9 @@ on the case files named, on the development machine while other searches ran.
 | The same | twounit_inv, hinted | OPTIMAL 16,665 and 0 in 48 s, against 192 s |
 | The same | xor2x_1, free | OPTIMAL 29,250 and 253 over 803 placements, 26 length runs (work 120,865), 754 s; the first three runs took 110,000 of that work, the other 23 were proved in presolve or in under 3,000 each |
 | Bound of the whole set of terminals inside the listing | booth_sel_1, free | listing not finished in 25 minutes of one core |
+| A net bounded over its root and first four terminals inside the listing | booth_sel_1, free | listing in about 30 s; first two runs INFEASIBLE at 8 and 16 edges over their bounds |
+| Slack over the key doubled after every INFEASIBLE run while no layout is known (in place of one capped try and one without a cap) | inv_2, mux2p_1, free | the same optima; inv_2 28 length runs (work 20,907 against 19,552), mux2p_1 10 runs (14,319 against 12,488) |
+| Every other net's strips and pads closed to a net in the bound | inv_2, mux2p_1, xor2x_1, booth_sel_1 | first bounds higher by at most 10 (mcons only); not kept |
 
 A bound that is too high would prune a placement unseen, so the crate's tests
 compare the bounds of the hinted test circuits with their proved optima, and
@@ -100,6 +114,16 @@ compare the bounds of the hinted test circuits with their proved optima, and
 alone and checks that none routes under its bound (six placements, each
 length 0 to 7 edges over its bound), and that the two placements that the
 listing refuses are INFEASIBLE in the model.
+
+## Cross-check with z3
+
+The z3 cross-check of the smallest case was run on inv_1
+(`tests/cases/slices/inv_1.json`, two fingers fixed, the smallest circuit the
+crate takes) through the placement search with `--solver z3`. Its first run,
+capped at 10,204, ran for about 45 minutes and z3 gave up at the largest
+rlimit it takes (4,294,967,295), where CP-SAT proved 8,164 in 137 conflicts
+(work 1,019). No benchmark circuit has been cross-checked by z3, so the test
+that the smallest benchmark case gives the same optimum under z3 is not met.
 
 ## Whole-cell models (previous change)
 
