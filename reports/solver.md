@@ -61,9 +61,12 @@ balance runs included. Against the whole-cell models of the previous change
 now closes at every stage. The times set as targets (60 s for a one-unit case
 and 5 minutes for a two-unit one, on one thread) are met by twounit_inv and
 twounit_buf, and missed by inv_2 (176 s), mux2p_1 (79 s) and xor2x_1 (799 s)
-in this run. With five cases and another search on eight cores that also ran
-other work, each wall time is longer than that of one case alone (mux2p_1
-took 60.5 s in a run of four cases).
+in this run. Built one at a time with only the booth_sel_1 search beside
+them, inv_2 took 185 s and mux2p_1 82 s, so both one-unit targets are missed
+on this machine. In inv_2 the ten placements with the least bounds cannot be
+routed with the benchmark's pin plan (A on row 3, track 4), and each takes
+about 1,300 thousandths to prove so; in every case the solver's own time is
+several times its deterministic time for these LP-heavy models.
 
 ### booth_sel_1
 
