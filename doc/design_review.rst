@@ -243,10 +243,11 @@ are numbered on from the review of the generator change.
      - Free placement cannot be built with the plan's own figures: inv_2
        with free fingers and both two-unit benchmark circuits are not proved,
        so ``make bench-solver`` fails.
-     - Open. Cell modules fix their fingers by hints until placement is
-       enumerated apart from routing, as the reviewer proposes. The open
-       figures are listed in ``reports/solver.md``. mux2p_1's figure is with
-       free placement and no hint.
+     - Fixed in part. Placement is now searched apart from routing, as the
+       reviewer proposed (see the review of the placement search below), and
+       inv_2, mux2p_1 and xor2x_1 close at every stage with free placement.
+       booth_sel_1 is not proved, and the one-unit and two-unit time targets
+       are missed; ``reports/solver.md`` gives the figures.
    * - 19
      - high
      - The plan's text could be read to charge an empty slot for the one run
@@ -331,13 +332,14 @@ formulation.
      - A bound that is too high for some placement prunes it unseen, and the
        search's own check (a solved length under the bound) sees only the
        placements it solves.
-     - Fixed in part. The bound's graph is built from the model's own grid
+     - Fixed. The bound's graph is built from the model's own grid
        functions (allowed nodes, rails, mcon rows, port pads, terminal
        vertices), not from a copy of the rules. Tests compare the bounds of
        inv_1, twounit_inv and twounit_buf with their proved optima, and the
        search gives mux2p_1 the length that the free whole-cell model proved
-       (19,048). Open: a test that solves every listed placement of a small
-       cell with no cap and compares each optimum with its bound.
+       (19,048). ``tests/cli.rs`` solves each of the six listed placements
+       of the two_gates test circuit alone and checks that none routes under
+       its bound.
    * - 29
      - high
      - Gate pad edges charged twice, once in the constant and once in the
@@ -362,9 +364,9 @@ formulation.
        the balance stage contradicts the specification.
      - Fixed. The gate column rule is checked within a unit (tested). Twins
        are ordered for the listing, and the balance stage tries every order
-       of each named group, across groups. The specification says so. Open:
-       a test that every placement the listing refuses is also infeasible
-       in the model.
+       of each named group, across groups. The specification says so.
+       ``tests/cli.rs`` checks that the two placements of two_gates that the
+       listing refuses are INFEASIBLE in the model.
    * - 32
      - low
      - The node cut keeps every layout within the cap only if every used
