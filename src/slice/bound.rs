@@ -2,7 +2,7 @@
 
 use super::grid::{Grid, Pin, Place, Plane, Vertex, SLOTS};
 use super::SliceSpec;
-use crate::circuit::{Device, Kind};
+use crate::circuit::Device;
 use crate::template::*;
 use std::collections::{BTreeMap, BinaryHeap, HashMap};
 use std::cmp::Reverse;
@@ -367,6 +367,15 @@ pub fn order(at: &Place) -> i64 {
     at.unit * SLOTS + at.slot
 }
 
+/// Fingers of the same kind, size and nets, which can swap places without changing the layout.
+pub fn interchangeable(a: &Device, b: &Device) -> bool {
+    b.kind == a.kind
+        && b.w == a.w
+        && b.l == a.l
+        && b.gate == a.gate
+        && ((b.source == a.source && b.drain == a.drain) || (b.source == a.drain && b.drain == a.source))
+}
+
 /// Devices that only follow a twin: the later of two interchangeable fingers takes a higher place.
 /// Twins are found by kind, size and nets alone; a hint keeps a pair apart.
 pub fn twins(spec: &SliceSpec) -> BTreeMap<usize, usize> {
@@ -374,13 +383,7 @@ pub fn twins(spec: &SliceSpec) -> BTreeMap<usize, usize> {
     let hinted = |d: &Device| spec.hints.iter().any(|h| h.device == d.name);
     let mut out = BTreeMap::new();
     for (i, a) in devices.iter().enumerate() {
-        let twin = devices[i + 1..].iter().position(|b| {
-            b.kind == a.kind
-                && b.w == a.w
-                && b.l == a.l
-                && b.gate == a.gate
-                && ((b.source == a.source && b.drain == a.drain) || (b.source == a.drain && b.drain == a.source))
-        });
+        let twin = devices[i + 1..].iter().position(|b| interchangeable(a, b));
         let Some(j) = twin else { continue };
         let b = &devices[i + 1 + j];
         if hinted(a) || hinted(b) {
@@ -389,13 +392,6 @@ pub fn twins(spec: &SliceSpec) -> BTreeMap<usize, usize> {
         out.insert(i + 1 + j, i);
     }
     out
-}
-
-pub fn kind_order(k: Kind) -> u8 {
-    match k {
-        Kind::Nfet => 0,
-        Kind::Pfet => 1,
-    }
 }
 
 /// Places that a finger's hint leaves it, or every place.

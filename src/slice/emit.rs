@@ -118,15 +118,7 @@ impl Ctx<'_> {
 
     /// Places a finger may take: all of them, or those its hint leaves.
     fn places_of(&self, d: &Device) -> Vec<Place> {
-        let hint = self.hint(d);
-        self.grid
-            .places()
-            .into_iter()
-            .filter(|p| match hint {
-                Some(h) => h.unit == p.unit && h.slot == p.slot && h.source_left.map_or(true, |s| s == p.source_left),
-                None => true,
-            })
-            .collect()
+        super::bound::places_of(self.spec, &self.grid, d)
     }
 }
 
@@ -233,15 +225,9 @@ fn equal_fingers(cx: &mut Ctx) {
     let devices = cx.devices().to_vec();
     let named: Vec<&str> = cx.spec.balance.terminals().map(|(d, _)| d.as_str()).collect();
     let grid = cx.grid;
-    let order = |at: &Place| at.unit * SLOTS + at.slot;
+    let order = super::bound::order;
     for (i, a) in devices.iter().enumerate() {
-        let twin = devices[i + 1..].iter().find(|b| {
-            b.kind == a.kind
-                && b.w == a.w
-                && b.l == a.l
-                && b.gate == a.gate
-                && ((b.source == a.source && b.drain == a.drain) || (b.source == a.drain && b.drain == a.source))
-        });
+        let twin = devices[i + 1..].iter().find(|b| super::bound::interchangeable(a, b));
         let Some(b) = twin else { continue };
         if cx.hint(a).is_some() || cx.hint(b).is_some() || named.contains(&a.name.as_str()) || named.contains(&b.name.as_str()) {
             continue;

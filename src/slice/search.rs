@@ -210,7 +210,7 @@ pub fn search(spec: &SliceSpec, run: &mut dyn FnMut(&Model) -> Result<Outcome, S
                         conflicts: st.conflicts,
                         work: st.work,
                     });
-                    runs.last().unwrap().report(candidates[runs.last().unwrap().placement].bound);
+                    runs.last().unwrap().report(candidates[i].bound);
                     candidates[i].length = Some(st.objective);
                     best = Some(best.map_or(st.objective, |b| b.min(st.objective)));
                 }
@@ -226,7 +226,7 @@ pub fn search(spec: &SliceSpec, run: &mut dyn FnMut(&Model) -> Result<Outcome, S
                         conflicts,
                         work,
                     });
-                    runs.last().unwrap().report(candidates[runs.last().unwrap().placement].bound);
+                    runs.last().unwrap().report(candidates[i].bound);
                     candidates[i].key = cap + 1;
                     if cap >= most {
                         candidates[i].length = Some(i64::MAX);
@@ -315,7 +315,7 @@ pub fn search(spec: &SliceSpec, run: &mut dyn FnMut(&Model) -> Result<Outcome, S
             conflicts: second.conflicts,
             work: second.work,
         });
-        runs.last().unwrap().report(candidates[runs.last().unwrap().placement].bound);
+        runs.last().unwrap().report(candidates[index].bound);
         let mismatch = second.objective;
         if chosen.as_ref().map_or(true, |(m, _, _)| mismatch < *m) {
             chosen = Some((mismatch, emitted, sol));
