@@ -6,9 +6,10 @@ PY := $(VENV)/bin/python
 CARGO ?= cargo
 SWITCHSLICE := target/release/switchslice
 JOBS ?= $(shell nproc)
+CELLS := cells
 APT_PACKAGES := python3-venv rsync
 
-.PHONY: all setup apt venv crate cells slices views test cargo-test shim-test bench-solver check-lef mag-test signoff signoff-slices clean
+.PHONY: all setup apt venv crate cells slices views test cargo-test shim-test bench-test bench-solver check-lef mag-test corners signoff signoff-slices clean
 
 all: setup cells
 
@@ -47,8 +48,11 @@ views: cells
 	cp build/lef/*.lef lef/
 	cp build/verilog/*.v verilog/
 
-# the library's own signoff runs last, because CI reads its verdict from the last line
-test: cargo-test shim-test check-lef mag-test signoff-slices signoff
+# the library's own signoff runs last, because CI reads its verdict from the last line;
+# the crate's tests and the library build run side by side, and the second pass reuses that build
+test: setup
+	$(MAKE) --no-print-directory -j2 cargo-test cells
+	$(MAKE) --no-print-directory CELLS= shim-test bench-test check-lef mag-test corners signoff-slices signoff
 
 cargo-test: setup
 	$(CARGO) test --release --locked
@@ -56,16 +60,26 @@ cargo-test: setup
 shim-test: venv
 	$(PY) -m pytest -q -p no:cacheprovider solver/tests
 
+# the swing, keeper and corner benches' own code
+bench-test: venv
+	$(PY) -m pytest -q -p no:cacheprovider benches/tests
+	bash benches/vth_hand_run.sh build/vth_hand
+
+# swing and keeper benches at the skewed and fast corners, on signoff's extracted netlists
+corners: $(CELLS)
+	signoff extract signoff/switchslice.toml mux2p_1
+	$(PY) benches/corners.py
+
 # solver bench: the bench cases against the committed conflict figure
 bench-solver: setup
 	$(PY) solver/bench.py --crate $(SWITCHSLICE)
 
 # the crate's own LEF size and rail check, in place of signoff's size item
-check-lef: cells
+check-lef: $(CELLS)
 	$(SWITCHSLICE) check-lef --out build
 
 # every .mag read by Magic gives back the crate's GDS
-mag-test: cells
+mag-test: $(CELLS)
 	$${PYTHON_EXE:-python3} tests/test_mag_roundtrip.py
 	$${PYTHON_EXE:-python3} tests/mag_roundtrip.py $$($(SWITCHSLICE) list)
 
@@ -73,7 +87,7 @@ mag-test: cells
 signoff-slices: slices
 	signoff run signoff/slicetest.toml --only drc,lvs,abutment
 
-signoff: cells
+signoff: $(CELLS)
 	signoff run signoff/switchslice.toml
 
 clean:

@@ -56,7 +56,9 @@ First review
        restoring stage's switching level at the cold slow point, and keeper
        contention checked at ff, 1.95 V, -40 C.
      - The corner is in ``signoff/switchslice.limits.toml``. The swing bench
-       that checks the targets is not built yet.
+       (``benches/swing.sp``, the ``swing_margin`` row) runs in signoff at all
+       three corners on the extracted mux2p_1, and ``make corners`` runs it at
+       both skewed corners and the keeper bench at ff, 1.95 V, -40 C.
    * - 4
      - medium
      - A 5.44 um bit pitch made the macro at least 814 um2 against 395 um2 of
@@ -450,7 +452,10 @@ Second review
      - The swing bench and a keeper contention bench also run at both skewed
        sections at 1.60 V, -40 C, under ``make test``, and keeper contention
        also at ff, 1.95 V, -40 C.
-     - Not built yet. The swing bench comes with the pass-transistor cells.
+     - Built. ``make corners`` (under ``make test``) runs the swing bench at
+       both skewed corners and the keeper bench at both skewed corners and at
+       ff, 1.95 V, -40 C, on the extracted mux2p_1, and fails on a negative
+       margin. Results in ``reports/corners.md``.
    * - 3
      - The rise and fall rows cover only arcs that the vector file exercises.
      - No run.
@@ -480,7 +485,9 @@ Second review
        that fails by 154 mV.
      - A passed high's margin is the node voltage minus its target, and a
        passed low's margin is the target minus the node voltage.
-     - Not built yet (swing bench).
+     - ``benches/swing.py`` takes the sense of each node from
+       ``benches/swing_nodes.json``; ``benches/tests/test_swing.py`` checks
+       that a low node above its target gives a negative margin.
 
 Case 2 also showed that the kit's ``sf`` and ``fs`` sections are the reverse
 of what the header of ``sky130.lib.spice`` says. The header calls ``sf`` a
@@ -503,7 +510,8 @@ rows that are already locked:
    * - 1
      - ``brief:array:array4``, ``brief:macro:mac8``
    * - 2 and 5
-     - ``switchslice:spec:swing_margin``
+     - none since the swing and keeper benches were built; booth_sel_1's
+       nodes join them with the cell (``brief:cell:booth_sel_1``)
    * - 3
      - ``brief:bench:compare``, ``mac8:*``
    * - 4
@@ -552,8 +560,10 @@ devices in ngspice. Each finding and what was done with it is below.
        by 86 mV with a slow nfet and fast pfet. inv_2's 10% level is 0.907 V
        at tt, above mid-rail, which the specification had worded wrongly.
      - The wording of inv_2 is corrected. Reduced-swing nodes get level
-       restorers sized for their own targets. Open until the swing bench and
-       the pass-transistor cells are built.
+       restorers sized for their own targets: mux2p_1's node M drives its own
+       restoring stage (0.70/0.15 nfet, 0.42/0.30 pfet) and a keeper, and
+       xor2x_1 has no reduced-swing node. Covered by the swing bench in
+       signoff and ``make corners``.
    * - 5
      - high
      - inv_2 into 10 fF has a rise over fall ratio of 1.69 at tt and 2.23 at
@@ -571,7 +581,8 @@ devices in ngspice. Each finding and what was done with it is below.
      - No locked limit holds the skewed or fast corners, so a negative margin
        there would still end in a pass.
      - The swing and keeper benches exit non-zero on a negative margin or on
-       contention, under ``make test``. Open until the benches are built.
+       contention, under ``make test`` (``make corners``, with
+       ``benches/tests/test_corners.py`` for the judgement).
    * - 8
      - medium
      - A multiplicand bit reaches the pass sources of every selector row, so
@@ -606,3 +617,94 @@ devices in ngspice. Each finding and what was done with it is below.
      - Each stage's conflicts are recorded in ``reports/solver.md``. The
        build fails with the cell's name if a stage spends its limit, as
        intended.
+
+Review of the pass-transistor cells
+-----------------------------------
+
+One reviewer saw only ``doc/spec.rst`` and the locked limits, with the plan
+for mux2p_1, xor2x_1 (then in its CPL form), the equal-length and pad-bend
+template rules, the swing and keeper benches and the reasons booth_sel_1 is
+not drawn. The reviewer checked the circuits with schematic-level ngspice
+runs of its own. Each finding and what was done with it is below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 38 50
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix or status
+   * - 1
+     - high
+     - The swing bench passes a node that is not restored in time. The CPL
+       xor2x_1 showed +195 to +240 mV at ss_n40C_1v60 while X was still at
+       0.38 to 0.48 V after 6 ns, and mux2p_1 showed +63 to +75 mV with a
+       slow nfet and a fast pfet while Y crossed half the supply only at
+       6 ns. Once restored, the margin is VDD less the switching level and
+       says nothing about the passed level.
+     - The bench now also takes the time at which each restoring stage's
+       output comes within 10% of its rail, and the ``swing_settle`` row
+       holds the slack in the 6 ns step at 0 ns or more at the three signoff
+       corners. ``make corners`` judges it at the skewed corners, where
+       mux2p_1 is restored 9.5 ns after the edge with a slow nfet and a fast
+       pfet. That is a listed miss in ``benches/corners.py`` and
+       ``reports/corners.md``.
+   * - 2
+     - high
+     - The CPL xor2x_1 restores F through the output XN, so its delay grows
+       with the load on XN: X reached half the supply 6.3 ns after the edge
+       at ss_n40C_1v60 with 10 fF, and 11.8 ns with a slow nfet and a fast
+       pfet.
+     - Fixed by the circuit. xor2x_1 completes the mGDI cell's branches to
+       transmission gates, so F swings fully and has no keeper. Its extracted
+       layout passes signoff's logic check at all three corners.
+   * - 3
+     - medium
+     - A second restoring nfet of 0.70/0.30 um fits under the restoring
+       pfet's column, where the plan claimed a ninth column. In mux2p_1 it
+       brought Y to half the supply at 4.45 ns instead of 5.98 ns with a slow
+       nfet and a fast pfet.
+     - The claim was about the CPL xor2x_1, which is gone. For mux2p_1 the
+       finger is open, to be weighed against lvt pass nfets (finding 4); in
+       a schematic-level run with 3 ns steps it did not bring mux2p_1 within
+       the step at that corner either.
+   * - 4
+     - medium
+     - The reason for leaving nfet_01v8_lvt out was stated in voltage, not
+       time. With lvt pass nfets mux2p_1's Y reached half the supply at
+       2.14 ns with a slow nfet and a fast pfet.
+     - The Devices row now says that no cell uses lvt because the template
+       has no lvtn layer, and names the miss that lvt pass nfets would mend.
+       Open until the template draws lvtn.
+   * - 5
+     - low
+     - The keeper fight is harmless (638 mV of margin at ff_n40C_1v95, 511
+       mV with a fast nfet and a slow pfet), but a pass device's own source
+       driver doubles the fight level, and ff at 100 C is not run.
+     - The text now names the corners of ``make corners`` for the keeper
+       bench. The source driver comes with the characteriser's fixtures, and
+       a hot fast corner is open.
+   * - 6
+     - medium
+     - booth_sel_1 fits in seven columns as an AOI22 with a tri-state
+       inverter and a transmission gate, if booth_enc_1 drives NEG's
+       complement on one more met2 row. It was correct at all 32 input states
+       at five corners, but with NEG high its output leaves through a
+       transmission gate, not an inverter.
+     - Recorded as the candidate for booth_sel_1, which stays open
+       (``brief:cell:booth_sel_1``). It changes booth_enc_1's ports and
+       breaks the rule that every pass chain ends in a restoring inverter,
+       so it needs a decision on both first.
+   * - 7
+     - low
+     - The port table said that both xor2x_1 inputs reach a source, and the
+       fixture table named only inv_2.
+     - Both tables are corrected for the present circuits: mux2p_1's A0 and
+       A1 and xor2x_1's A reach pass devices and wait for the characteriser's
+       driver.
+   * - 8
+     - low
+     - The pad-bend rule quoted only the mcon pad's gap (0.125 um); a port
+       pad leaves 0.11 um.
+     - The emitter's comment gives both gaps.

@@ -87,12 +87,22 @@ fn tap_slice_builds_every_view() {
 fn parallel_build_gives_the_same_views() {
     let one = scratch("jobs1");
     let eight = scratch("jobs8");
-    for (out, jobs) in [(&one, "1"), (&eight, "8")] {
-        let run = Command::new(env!("CARGO_BIN_EXE_switchslice"))
-            .args(["cells", "--jobs", jobs, "--out"])
-            .arg(out)
-            .output()
-            .unwrap();
+    // run both builds at once, so the test takes as long as the one-job build
+    let builds: Vec<_> = [(&one, "1"), (&eight, "8")]
+        .into_iter()
+        .map(|(out, jobs)| {
+            let child = Command::new(env!("CARGO_BIN_EXE_switchslice"))
+                .args(["cells", "--jobs", jobs, "--out"])
+                .arg(out)
+                .stdout(std::process::Stdio::piped())
+                .stderr(std::process::Stdio::piped())
+                .spawn()
+                .unwrap();
+            (jobs, child)
+        })
+        .collect();
+    for (jobs, child) in builds {
+        let run = child.wait_with_output().unwrap();
         println!("cli: cells --jobs {jobs} exits {:?}", run.status.code());
         assert!(run.status.success(), "{}", String::from_utf8_lossy(&run.stderr));
     }

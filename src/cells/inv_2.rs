@@ -42,7 +42,7 @@ pub fn spec() -> SliceSpec {
             up: vec![("MP0".into(), Pin::Source), ("MP0".into(), Pin::Drain)],
             down: vec![("MN0".into(), Pin::Source), ("MN0".into(), Pin::Drain)],
         },
-        work: vec![("length".into(), 3_233), ("balance".into(), 7_592)],
+        work: vec![("length".into(), 3_579), ("balance".into(), 8_210)],
     }
 }
 

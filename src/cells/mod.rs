@@ -1,7 +1,9 @@
 // Cell registry
 
 pub mod inv_2;
+pub mod mux2p_1;
 pub mod tapslice;
+pub mod xor2x_1;
 
 use crate::circuit::Circuit;
 use crate::geom::Layout;
@@ -37,6 +39,20 @@ pub const CELLS: &[CellDef] = &[
         verilog: inv_2::verilog,
         class: Class::Core,
         recipe: Recipe::Solved(inv_2::spec),
+    },
+    CellDef {
+        name: "mux2p_1",
+        circuit: mux2p_1::circuit,
+        verilog: mux2p_1::verilog,
+        class: Class::Core,
+        recipe: Recipe::Solved(mux2p_1::spec),
+    },
+    CellDef {
+        name: "xor2x_1",
+        circuit: xor2x_1::circuit,
+        verilog: xor2x_1::verilog,
+        class: Class::Core,
+        recipe: Recipe::Solved(xor2x_1::spec),
     },
 ];
 

@@ -328,7 +328,8 @@ impl<'a> Router<'a> {
 }
 
 /// Whether a finger may sit at a place beside those already placed: one finger a slot, equal widths
-/// side by side, one net on a shared site, and one gate net on a gate column of both bands.
+/// side by side, one net on a shared site, and one gate net and one length on a gate column of both
+/// bands.
 pub fn fits(placed: &[(&Device, Place)], d: &Device, at: Place) -> bool {
     fn right(d: &Device, at: Place) -> &str {
         if at.source_left { &d.drain } else { &d.source }
@@ -341,7 +342,7 @@ pub fn fits(placed: &[(&Device, Place)], d: &Device, at: Place) -> bool {
             continue;
         }
         if e.kind != d.kind {
-            if p.slot == at.slot && e.gate != d.gate {
+            if p.slot == at.slot && (e.gate != d.gate || e.l != d.l) {
                 return false;
             }
             continue;
@@ -725,7 +726,7 @@ mod tests {
 
     #[test]
     fn neighbours_share_a_site_net_and_a_width() {
-        println!("test: fits refuses a wrong shared site, a width step and a split gate column");
+        println!("test: fits refuses a wrong shared site, a width step, a split gate column and a length step");
         let spec = case("bench/mux2p_1");
         let d = |name: &str| spec.circuit.devices.iter().find(|d| d.name == name).unwrap().clone();
         let at = |slot, source_left| Place { unit: 0, slot, source_left };
@@ -745,6 +746,13 @@ mod tests {
         wide.w = 700;
         assert!(!fits(&[(&mn1, at(0, false))], &wide, at(1, true)));
         assert!(fits(&[(&mn1, at(0, false))], &wide, at(2, true)));
+
+        // one poly line, one length: MP1 shares MN1's gate but not its length
+        let mut mp1 = d("MP1");
+        assert!(fits(&[(&mn1, at(2, true))], &mp1, at(2, true)));
+        mp1.l = 300;
+        assert!(!fits(&[(&mn1, at(2, true))], &mp1, at(2, true)));
+        assert!(!fits(&[(&mp1, at(2, true))], &mn1, at(2, true)));
     }
 
     #[test]

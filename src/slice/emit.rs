@@ -190,6 +190,24 @@ fn placement(cx: &mut Ctx) {
         }
         cx.m.eq(&format!("one_place_{}", d.name), one, 1);
     }
+    // One poly line crosses both bands of a slot, so its nfet and pfet have one length
+    let devices = cx.devices().to_vec();
+    for a in devices.iter().filter(|d| d.kind == Kind::Nfet) {
+        for b in devices.iter().filter(|d| d.kind == Kind::Pfet && d.l != a.l) {
+            for unit in 0..grid.units {
+                for s in 0..SLOTS {
+                    let mut names = Vec::new();
+                    for d in [a, b] {
+                        for sl in [true, false] {
+                            names.push(place(&d.name, Place { unit, slot: s, source_left: sl }));
+                        }
+                    }
+                    let terms = cx.sum(names);
+                    cx.m.le(&format!("length_{}_{}_{unit}_{s}", a.name, b.name), terms, 1);
+                }
+            }
+        }
+    }
     for kind in [Kind::Nfet, Kind::Pfet] {
         let band: Vec<Device> = cx.devices().iter().filter(|d| d.kind == kind).cloned().collect();
         for unit in 0..grid.units {
@@ -467,6 +485,21 @@ fn met1_pad_spacing(cx: &mut Ctx, pad: &BTreeMap<Vertex, usize>) {
             t.extend(cx.sum(each(&|n| mcon(w, n))).into_iter().map(|(i, _)| (i, -1)));
             t.extend(cx.sum(each(&|n| wire(Plane::M1, a, b, n))).into_iter().map(|(i, _)| (i, -1)));
             cx.m.le("m1_pad_wire", t, 1);
+
+            // A met1 line that turns along the next row leaves 0.11 um (port pad) or 0.125 um
+            // (mcon pad) to the pad's wider side, even on the pad's own net, so no row wire may
+            // meet that vertex.
+            for u in [(w.0 - 1, w.1), (w.0 + 1, w.1)] {
+                if !(0..BIT_TRACKS).contains(&u.0) {
+                    continue;
+                }
+                let (a, b) = if u < w { (u, w) } else { (w, u) };
+                let mut t: Terms = vec![(pv, 1)];
+                t.extend(cx.sum(each(&|n| wire(Plane::M1, a, b, n))));
+                if t.len() > 1 {
+                    cx.m.le("m1_pad_bend", t, 1);
+                }
+            }
         }
     }
 }
@@ -806,6 +839,23 @@ fn stages(cx: &mut Ctx, paths: &[(Vec<String>, Terms)]) -> Result<(), String> {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn a_gate_column_holds_one_length_and_no_wire_turns_beside_a_pad() {
+        println!("test: the emitter writes the column length rule and the pad-bend rule");
+        let path = std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/bench/mux2p_1.json");
+        let mut spec = super::super::read_case(&path).unwrap();
+
+        // MP1 longer than MN1, which shares its gate net M
+        spec.circuit.devices.iter_mut().find(|d| d.name == "MP1").unwrap().l = 300;
+        let model = emit(&spec).unwrap().model;
+        let json: serde_json::Value = serde_json::from_str(&model.to_json()).unwrap();
+        let names: Vec<&str> =
+            json["constraints"].as_array().unwrap().iter().map(|c| c["name"].as_str().unwrap()).collect();
+        assert_eq!(names.iter().filter(|n| n.starts_with("length_MN1_MP1_0_")).count(), SLOTS as usize);
+        assert!(!names.iter().any(|n| n.starts_with("length_MN0_MP0_")));
+        assert!(names.iter().any(|n| *n == "m1_pad_bend"));
+    }
 
     #[test]
     fn resistances_in_tenths_of_an_ohm() {

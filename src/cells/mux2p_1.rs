@@ -1,0 +1,72 @@
+// Pass-gate 2:1 mux
+
+use crate::circuit::{Circuit, Direction, Kind};
+use crate::slice::{Balance, Hint, Pin, PortPlan, SliceSpec};
+
+/// Two nfets pass A0 or A1 onto M, so M is low at full swing and high at VDD less the threshold.
+/// MN3 and MP3 restore M into MB, with the long pfet keeping their switching level low, and the
+/// weak pfet MP4 pulls M to VPWR once MB falls. MN5 and MP5 drive Y.
+pub fn circuit() -> Circuit {
+    Circuit::new("mux2p_1")
+        .port("A0", Direction::Input)
+        .port("A1", Direction::Input)
+        .port("S", Direction::Input)
+        .port("VGND", Direction::Ground)
+        .port("VNB", Direction::Ground)
+        .port("VPB", Direction::Power)
+        .port("VPWR", Direction::Power)
+        .port("Y", Direction::Output)
+        .device("MN0", Kind::Nfet, ["SB", "S", "VGND"], 420, 150)
+        .device("MP0", Kind::Pfet, ["SB", "S", "VPWR"], 640, 150)
+        .device("MN1", Kind::Nfet, ["M", "SB", "A0"], 520, 150)
+        .device("MN2", Kind::Nfet, ["M", "S", "A1"], 520, 150)
+        .device("MN3", Kind::Nfet, ["MB", "M", "VGND"], 700, 150)
+        .device("MP3", Kind::Pfet, ["MB", "M", "VPWR"], 420, 300)
+        .device("MP4", Kind::Pfet, ["M", "MB", "VPWR"], 420, 300)
+        .device("MN5", Kind::Nfet, ["Y", "MB", "VGND"], 520, 150)
+        .device("MP5", Kind::Pfet, ["Y", "MB", "VPWR"], 840, 150)
+}
+
+fn hint(device: &str, unit: i64, slot: i64, source_left: bool) -> Hint {
+    Hint { device: device.into(), unit, slot, source_left: Some(source_left) }
+}
+
+pub fn spec() -> SliceSpec {
+    SliceSpec {
+        circuit: circuit(),
+        units: 2,
+        pins: vec![
+            PortPlan { port: "A0".into(), row: 1, track: Some(5) },
+            PortPlan { port: "A1".into(), row: 3, track: Some(9) },
+            PortPlan { port: "S".into(), row: 4, track: Some(2) },
+            PortPlan { port: "Y".into(), row: 10, track: Some(7) },
+        ],
+        hints: HINTS.iter().map(|&(d, u, s, l)| hint(d, u, s, l)).collect(),
+        balance: Balance {
+            up: vec![("MP5".into(), Pin::Source), ("MP5".into(), Pin::Drain)],
+            down: vec![("MN5".into(), Pin::Source), ("MN5".into(), Pin::Drain)],
+        },
+        work: vec![("length".into(), 66_906), ("balance".into(), 291_180)],
+    }
+}
+
+const HINTS: &[(&str, i64, i64, bool)] = &[
+    ("MN0", 0, 0, true),
+    ("MP0", 0, 3, false),
+    ("MN1", 0, 2, true),
+    ("MN2", 0, 3, false),
+    ("MN3", 1, 0, true),
+    ("MP3", 0, 1, false),
+    ("MP4", 1, 1, false),
+    ("MN5", 1, 2, true),
+    ("MP5", 1, 3, false),
+];
+
+pub fn verilog() -> String {
+    "// mux2p_1 model, written by the switchslice crate; the function is written apart from the circuit\n\
+     `timescale 1ns / 1ps\n\
+     `celldefine\n\
+     module mux2p_1 (A0, A1, S, VGND, VNB, VPB, VPWR, Y);\n  input A0;\n  input A1;\n  input S;\n  inout VGND;\n  inout VNB;\n  inout VPB;\n  inout VPWR;\n  output Y;\n\n  assign Y = S ? A1 : A0;\nendmodule\n\
+     `endcelldefine\n"
+        .to_string()
+}

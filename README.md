@@ -21,7 +21,7 @@ On a fresh machine two commands do everything:
 
 ```
 make          # installs what is missing, builds every cell into build/
-make test     # crate and solver tests, then signoff run signoff/switchslice.toml
+make test     # crate, solver and bench tests, corner benches, then signoff run signoff/switchslice.toml
 ```
 
 `make` installs the Debian packages it needs (`python3-venv`, `rsync`),
@@ -31,7 +31,7 @@ many at a time as the machine has cores (`make JOBS=1` for one). To build one
 cell or one test circuit:
 
 ```
-target/release/switchslice cell inv_2          # views into build/
+target/release/switchslice cell mux2p_1        # views into build/
 target/release/switchslice cell inv_2 --solver z3
 target/release/switchslice model inv_2 > inv_2.json
 target/release/switchslice case tests/cases/slices/twounit_inv.json --out build/slices
@@ -60,6 +60,22 @@ only when every view is made, so a failed build leaves no half-written cell.
 
 The cross-check with z3 (`--solver z3`) is for confirming an optimum; committed
 views always come from CP-SAT.
+
+## Benches
+
+The cells' own benches are in `benches/`. Their decks name the cells, and
+signoff supplies the extracted netlists, the models and the temperature.
+
+| Bench | What it measures | Run by |
+|---|---|---|
+| `swing.sp`, `swing.py` | each reduced-swing node's level 6 ns after the input edge against its restoring stage's switching level, and when that stage's output comes within 10% of its rail | signoff (`swing_margin` and `swing_settle` rows) |
+| `keeper.sp` | each keeper against the pass device that pulls its node low | `make corners` |
+| `corners.py` | both benches at the skewed corners and at ff, 1.95 V, -40 C, on the netlists that `signoff extract` writes; writes `reports/corners.md` | `make corners`, under `make test` |
+| `vth_hand.py`, `pass_level.sp` | a passed high from the kit's model card by hand, against ngspice | `bash benches/vth_hand_run.sh`, under `make test` |
+
+`make corners` fails on a negative margin, on contention or on a node that is
+not restored within its step, except for the misses listed in
+`benches/corners.py` with their reasons.
 
 ## Sign-off
 

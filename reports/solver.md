@@ -13,22 +13,31 @@ machine and are given only as a guide.
 with every finger held and its length capped, then the balance stage on every
 placement of least length. The runs of a stage share a budget of four times
 the stage's benchmark work, in thousandths of CP-SAT's deterministic time.
-The figures are from `target/release/switchslice cell inv_2` at the commit
-that adds this section.
+The figures are from `switchslice cells --jobs 3` on the development machine
+at the commit that adds mux2p_1 and xor2x_1, with the column-length and
+pad-bend rules in the model. Every cell's placement is fixed by its module's
+hints.
 
 | Cell | Units | Fingers | Placement | Variables | Constraints | Root bound | Stage | Runs | Conflicts | Work | Objective |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| inv_2 | 1 | 4 | fixed by hints | 9,316 | 12,676 | 11,904 | length | 2 | 553 | 3,233 | 13,607 |
-| inv_2 | | | | | | | balance | 1 | 2,054 | 7,592 | 1,003 |
+| inv_2 | 1 | 4 | fixed by hints | 9,316 | 12,876 | 11,904 | length | 2 | 633 | 3,579 | 13,607 |
+| inv_2 | | | | | | | balance | 1 | 2,466 | 8,210 | 1,003 |
+| mux2p_1 | 2 | 9 | fixed by hints | 40,212 | 53,211 | 30,267 | length | 2 | 5,597 | 66,906 | 32,314 |
+| mux2p_1 | | | | | | | balance | 1 | 18,015 | 291,180 | 15 |
+| xor2x_1 | 2 | 12 | fixed by hints | 43,886 | 57,767 | 36,727 | length | 2 | 7,464 | 85,739 | 38,775 |
+| xor2x_1 | | | | | | | balance | 1 | 2,927 | 12,166 | 753 |
 | tapslice | 1 | no model | | | | | | | | | |
 
-inv_2 took 44 s for both stages, against about 45 s for the whole-cell model
-of the previous change and 7 min 18 s for the first generator. The length
-optimum, 13,607 (40 edges and 7 mcons), and the balance optimum, 100.3 ohm,
-are the same as before, and the rebuilt LEF is the committed one byte for
-byte. The first length run, capped at the bound plus eight edges, found
-13,607; the second is the length stage of the balance run, which holds the
-length at that value.
+inv_2 took 53 s, mux2p_1 931 s and xor2x_1 591 s, each on one core while the
+others ran. inv_2's optima (13,607, and 100.3 ohm) and its views are the same
+as before the two new rules, which added 200 constraints to its model and
+about 10% to its work. The two-unit cells miss the target of five minutes
+for the library on eight cores: mux2p_1's balance stage alone spent 291,180
+thousandths, because it re-routes VPWR, VGND and Y, which reach most of the
+cell. Their placements and pin plans were chosen by listing the placements in
+order of bound and solving the first three or so of each with `switchslice
+case`. The pin plans that left the ports far from their devices took two to
+three times the work.
 
 ## Benchmark
 
@@ -125,7 +134,7 @@ The z3 cross-check of the smallest case was run on inv_1
 crate takes) through the placement search with `--solver z3`. Its first run,
 capped at 10,204, ran for about 45 minutes and z3 gave up at the largest
 rlimit it takes (4,294,967,295), where CP-SAT proved 8,164 in 137 conflicts
-(work 1,019). No benchmark circuit has been cross-checked by z3, so the test
+(work 1,019, before the column-length and pad-bend rules). No benchmark circuit has been cross-checked by z3, so the test
 that the smallest benchmark case gives the same optimum under z3 is not met.
 
 ## Whole-cell models (previous change)
@@ -199,9 +208,10 @@ CP-SAT applies `max_number_of_conflicts` to each of its inner searches apart,
 so it does not bound a stage: inv_1's length stage once closed at 387
 conflicts under a limit of 386. The budgets are therefore on deterministic
 time, which repeats with one worker, and a stage's budget covers all of its
-runs. inv_1 (`tests/cases/slices/inv_1.json`) spends 1,177 thousandths over
-its two length runs. Its case file holds 295, a budget of 1,180, which builds
-it, and `tests/cli.rs` builds it again with 294, a budget of 1,176, which
+runs. inv_1 (`tests/cases/slices/inv_1.json`) spends 1,304 thousandths over
+its two length runs with the column-length and pad-bend rules in its model
+(1,177 before them). Its case file holds 326, a budget of 1,304, which builds
+it, and `tests/cli.rs` builds it again with 325, a budget of 1,300, which
 fails the length stage with the cell's name.
 
 ## Circuits the template cannot hold in one unit

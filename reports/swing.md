@@ -1,0 +1,59 @@
+# Swing, restore time and keepers
+
+## Signoff corners
+
+The swing bench (`benches/swing.sp`, `benches/swing.py`) runs in
+`signoff run signoff/switchslice.toml` on the extracted mux2p_1, with ideal
+20 ps input ramps and 10 fF on the output. mux2p_1's node M is its only
+reduced-swing node in the library so far; xor2x_1's pass node is driven
+through transmission gates. The figures below are from that signoff run on
+the development machine at the commit that adds this report.
+
+| Corner | Switching level (mV) | Least node level at 6 ns (mV) | Margin (mV) | Restored after the edge (ns) | Slack in the 6 ns step (ns) |
+|---|---|---|---|---|---|
+| tt_025C_1v80 | 762.2 | 1800 | 1037.7 | 0.41 | 5.59 |
+| ss_100C_1v60 | 718.5 | 1600 | 881.5 | 1.16 | 4.84 |
+| ss_n40C_1v60 | 676.4 | 1600 | 923.5 | 4.63 | 1.37 |
+
+The rows `swing_margin` (at least 0 mV) and `swing_settle` (at least 0 ns)
+are met at every corner, with 881.5 mV and 1.37 ns at their worst.
+
+At all three corners the keeper has lifted M to the supply by the end of the
+step, so the margin is the supply less the switching level. The restore time
+is the time after the input edge at which MB, the restoring stage's output,
+comes within 10% of VGND, over the worst of the four arcs.
+
+## Skewed and fast corners
+
+`make corners` runs the swing bench and the keeper bench at a slow nfet with a
+fast pfet and the reverse (1.60 V, -40 C) and the keeper bench at ff, 1.95 V,
+-40 C, on the netlist that `signoff extract` writes. Its figures are in
+`reports/corners.md`. With a slow nfet and a fast pfet, M reaches only about
+0.76 V, a few millivolts above the switching level, and MB is restored 9.5 ns
+after the edge, 3.5 ns after the step. That is a listed miss, kept in
+`benches/corners.py` with its reason. lvt pass nfets would raise M; the
+template draws no lvtn layer yet. The keeper never wins: at ff, 1.95 V,
+-40 C, the pass nfet holds M at 65 mV against the keeper, 638 mV below the
+level at which MB is still at 90% of the supply.
+
+## Hand check of a passed high
+
+`bash benches/vth_hand_run.sh` compares the level that a 0.52/0.15 um nfet
+passes onto a node (gate at VDD, 2 fF plus a 0.70/0.15 and 0.42/0.30 stage,
+tt, 1.80 V, 25 C) with a hand calculation from the kit's model card.
+`benches/vth_hand.py` takes the BSIM4 bin that holds W = 0.52 um and
+L = 0.15 um (`nshort_model.48`), evaluates the threshold with body effect
+from vth0, k1, k2, phi_s, the lateral-doping, narrow-width, DIBL and
+temperature terms, and solves V = VDD - Vth(V) by bisection. Its threshold at
+no body bias, 0.7693 V, equals ngspice's own for the same device.
+
+| Figure | Value |
+|---|---|
+| Hand calculation, VDD - Vth(V) | 0.903 V |
+| ngspice, 2 ns after the edge | 1.082 V |
+| ngspice, 6 ns after the edge | 1.125 V |
+
+The simulated node lies 0.18 V above the hand figure at 2 ns and is still
+rising, because at Vgs = Vth the nfet still conducts about 4.5 uA below
+threshold. The script fails when the 2 ns level is not within 0.7 to 1.4
+times the hand figure, which a factor of 2 or a swapped sense would break.
