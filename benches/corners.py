@@ -22,13 +22,8 @@ CORNERS = [
 CELLS = ("mux2p_1",)
 KEEPER_NODES = {"mux2p_1": ("M", ("a1_fall", "s_fall"))}
 
-# Known misses, each with its reason; every other negative figure fails the run
-MISSES = {
-    ("snfp_n40C_1v60", "mux2p_1__M", "settle"): (
-        "a slow nfet passes M only to about 0.76 V, where the restoring nfet barely conducts; "
-        "lvt pass nfets need lvtn in the template"
-    ),
-}
+# Known misses, each with its reason, as (corner, node, check); every other negative figure fails
+MISSES = {}
 
 WORD = swing.WORD
 NUMBER = swing.NUMBER

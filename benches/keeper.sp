@@ -7,7 +7,7 @@ switchslice keeper bench: each keeper against the pass device that pulls its nod
 * replicas: the keeper fully on against the pass device fully on
 .subckt keeper_fight_mux2p_1 node vpwr vgnd
 XMK node vgnd vpwr vpwr sky130_fd_pr__pfet_01v8 w=0.42 l=0.3
-XMP node vpwr vgnd vgnd sky130_fd_pr__nfet_01v8 w=0.52 l=0.15
+XMP node vpwr vgnd vgnd sky130_fd_pr__nfet_01v8_lvt w=0.52 l=0.15
 .ends
 .subckt keeper_stage_mux2p_1 a y vpwr vgnd
 XMN y a vgnd vgnd sky130_fd_pr__nfet_01v8 w=0.7 l=0.15

@@ -1,4 +1,4 @@
-nfet pass-gate high level into a restoring inverter
+lvt nfet pass-gate high level into a restoring inverter, as in mux2p_1 without its keeper
 
 .param supply=1.8
 .temp 25
@@ -9,7 +9,7 @@ Vpwr vpwr 0 {supply}
 
 * pass a rising high through the nfet
 Vdata data 0 pulse(0 {supply} {edge} {ramp} {ramp} 1u 2u)
-XMPASS data vpwr node 0 sky130_fd_pr__nfet_01v8 w=0.52 l=0.15
+XMPASS data vpwr node 0 sky130_fd_pr__nfet_01v8_lvt w=0.52 l=0.15
 Cload node 0 {load}
 
 * restore the node

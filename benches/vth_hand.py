@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-# Pass-gate high level by hand
+# Pass-gate high level from the model card
 
 import argparse
 import ast
@@ -372,6 +372,7 @@ def main(arguments=None):
     parser.add_argument("--temperature", type=float, default=25.0)
     parser.add_argument("--width", type=float, default=0.52, help="um")
     parser.add_argument("--length", type=float, default=0.15, help="um")
+    parser.add_argument("--device", default=DEVICE, help="the kit's nfet subcircuit")
     options = parser.parse_args(arguments)
 
     try:
@@ -383,11 +384,11 @@ def main(arguments=None):
             library = default_library()
             print(f"vth_hand: reading {library} section {options.corner}", flush=True)
             lines = section_statements(library, options.corner)
-        card = device_parameters(lines, options.length, options.width)
+        card = device_parameters(lines, options.length, options.width, options.device)
         threshold = Threshold(card, options.temperature)
 
         # Report the bin and the parameters
-        print(f"vth_hand: {DEVICE} w = {options.width} l = {options.length} (um) "
+        print(f"vth_hand: {options.device} w = {options.width} l = {options.length} (um) "
               f"is l = {card['length']:.4g} m, w = {card['width']:.4g} m, nf = {card['nf']:g}")
         print(f"bin = {card['bin']}")
         for key in ("lmin", "lmax", "wmin", "wmax", "binunit", "lint", "wint", "leff", "weff",

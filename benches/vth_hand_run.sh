@@ -23,9 +23,9 @@ fi
 library_sed=$(printf '%s' "$library" | sed 's/[\\|&]/\\&/g')
 mkdir -p "$work" || exit 1
 
-# Work out the level by hand
+# Work out the level from the model card
 echo "run  vth_hand.py tt"
-if ! "$python" "$here/vth_hand.py" --corner tt > "$work/vth_hand.log" 2>&1; then
+if ! "$python" "$here/vth_hand.py" --corner tt --device sky130_fd_pr__nfet_01v8_lvt > "$work/vth_hand.log" 2>&1; then
     cat "$work/vth_hand.log"
     echo "FAIL vth_hand.py exited non-zero, see $work/vth_hand.log"
     exit 1

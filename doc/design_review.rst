@@ -646,10 +646,10 @@ runs of its own. Each finding and what was done with it is below.
      - The bench now also takes the time at which each restoring stage's
        output comes within 10% of its rail, and the ``swing_settle`` row
        holds the slack in the 6 ns step at 0 ns or more at the three signoff
-       corners. ``make corners`` judges it at the skewed corners, where
-       mux2p_1 is restored 9.5 ns after the edge with a slow nfet and a fast
-       pfet. That is a listed miss in ``benches/corners.py`` and
-       ``reports/corners.md``.
+       corners. ``make corners`` judges it at the skewed corners. With
+       standard pass nfets mux2p_1 was restored 9.5 ns after the edge with a
+       slow nfet and a fast pfet; with lvt pass nfets (finding 4) it is
+       restored in 3.25 ns (``reports/corners.md``).
    * - 2
      - high
      - The CPL xor2x_1 restores F through the output XN, so its delay grows
@@ -666,17 +666,18 @@ runs of its own. Each finding and what was done with it is below.
        brought Y to half the supply at 4.45 ns instead of 5.98 ns with a slow
        nfet and a fast pfet.
      - The claim was about the CPL xor2x_1, which is gone. For mux2p_1 the
-       finger is open, to be weighed against lvt pass nfets (finding 4); in
-       a schematic-level run with 3 ns steps it did not bring mux2p_1 within
-       the step at that corner either.
+       lvt pass nfets of finding 4 were taken instead; in a schematic-level
+       run with 3 ns steps the extra finger alone did not bring mux2p_1
+       within the step at that corner.
    * - 4
      - medium
      - The reason for leaving nfet_01v8_lvt out was stated in voltage, not
        time. With lvt pass nfets mux2p_1's Y reached half the supply at
        2.14 ns with a slow nfet and a fast pfet.
-     - The Devices row now says that no cell uses lvt because the template
-       has no lvtn layer, and names the miss that lvt pass nfets would mend.
-       Open until the template draws lvtn.
+     - Fixed. The template draws lvtn, and mux2p_1's two pass nfets are
+       nfet_01v8_lvt. Its extracted layout passes drc, lvs, logic and the
+       swing rows, and is restored in 3.25 ns with a slow nfet and a fast
+       pfet and in 2.0 ns at ss_n40C_1v60.
    * - 5
      - low
      - The keeper fight is harmless (638 mV of margin at ff_n40C_1v95, 511

@@ -35,6 +35,18 @@ pub struct Device {
     pub source: String,
     pub w: i64,
     pub l: i64,
+    /// A low-threshold nfet (sky130_fd_pr__nfet_01v8_lvt), drawn under lvtn.
+    pub lvt: bool,
+}
+
+impl Device {
+    pub fn model(&self) -> &'static str {
+        if self.lvt {
+            "sky130_fd_pr__nfet_01v8_lvt"
+        } else {
+            self.kind.model()
+        }
+    }
 }
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
@@ -85,7 +97,18 @@ impl Circuit {
             source: source.to_string(),
             w,
             l,
+            lvt: false,
         });
+        self
+    }
+
+    /// Make a device already added a low-threshold nfet.
+    pub fn lvt(mut self, name: &str) -> Circuit {
+        if let Some(d) = self.devices.iter_mut().find(|d| d.name == name) {
+            d.lvt = true;
+        } else {
+            panic!("{}: lvt names no device {name}", self.name);
+        }
         self
     }
 
@@ -129,6 +152,9 @@ impl Circuit {
             if d.l < crate::rules::POLY_WIDTH {
                 return Err(format!("{}: {} is {} um long, under 0.15 um", self.name, d.name, um(d.l)));
             }
+            if d.lvt && d.kind != Kind::Nfet {
+                return Err(format!("{}: {} is an lvt pfet, which the template does not draw", self.name, d.name));
+            }
         }
         Ok(())
     }
@@ -150,7 +176,7 @@ impl Circuit {
                 d.gate,
                 d.source,
                 d.kind.body(),
-                d.kind.model(),
+                d.model(),
                 um(d.w),
                 um(d.l)
             ));
@@ -182,5 +208,14 @@ mod tests {
         let mut c = crate::cells::inv_2::circuit();
         c.ports.retain(|p| p.name != "VPB");
         assert!(c.validate().unwrap_err().contains("VPB"));
+    }
+
+    #[test]
+    fn prints_lvt_nfets_and_refuses_an_lvt_pfet() {
+        let s = crate::cells::mux2p_1::circuit().spice();
+        assert!(s.contains("XMN1 M SB A0 VNB sky130_fd_pr__nfet_01v8_lvt w=0.52 l=0.15\n"));
+        assert!(s.contains("XMN3 MB M VGND VNB sky130_fd_pr__nfet_01v8 w=0.7 l=0.15\n"));
+        let c = crate::cells::inv_2::circuit().lvt("MP0");
+        assert!(c.validate().unwrap_err().contains("lvt pfet"));
     }
 }

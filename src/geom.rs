@@ -17,6 +17,7 @@ pub enum Layer {
     Mcon,
     Met1,
     Boundary,
+    Lvtn,
 }
 
 /// Label layers: text purpose and pin purpose.
@@ -29,7 +30,7 @@ pub enum LabelLayer {
 }
 
 impl Layer {
-    pub const ALL: [Layer; 12] = [
+    pub const ALL: [Layer; 13] = [
         Layer::Nwell,
         Layer::Diff,
         Layer::Tap,
@@ -42,6 +43,7 @@ impl Layer {
         Layer::Mcon,
         Layer::Met1,
         Layer::Boundary,
+        Layer::Lvtn,
     ];
 
     pub fn gds(self) -> (i16, i16) {
@@ -58,6 +60,7 @@ impl Layer {
             Layer::Mcon => (67, 44),
             Layer::Met1 => (68, 20),
             Layer::Boundary => (235, 4),
+            Layer::Lvtn => (125, 44),
         }
     }
 

@@ -61,6 +61,7 @@ rules! {
     MET1_ENCL_VIA1 = "via.4a", 55, "met1 enclosure of via1";
     MET1_ENCL_VIA1_ONE = "via.5a", 85, "met1 enclosure of via1 in one direction";
     LATCHUP_DISTANCE = "LU.2", 15_000, "diffusion distance to a tap of its well or substrate";
+    LVTN_ENCL_GATE = "lvtn.4b", 180, "lvtn enclosure of a gate";
 }
 
 #[cfg(test)]

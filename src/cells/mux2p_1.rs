@@ -3,7 +3,8 @@
 use crate::circuit::{Circuit, Direction, Kind};
 use crate::slice::{Balance, Hint, Pin, PortPlan, SliceSpec};
 
-/// Two nfets pass A0 or A1 onto M, so M is low at full swing and high at VDD less the threshold.
+/// Two lvt nfets pass A0 or A1 onto M, so M is low at full swing and high at VDD less their low
+/// threshold.
 /// MN3 and MP3 restore M into MB, with the long pfet keeping their switching level low, and the
 /// weak pfet MP4 pulls M to VPWR once MB falls. MN5 and MP5 drive Y.
 pub fn circuit() -> Circuit {
@@ -25,6 +26,8 @@ pub fn circuit() -> Circuit {
         .device("MP4", Kind::Pfet, ["M", "MB", "VPWR"], 420, 300)
         .device("MN5", Kind::Nfet, ["Y", "MB", "VGND"], 520, 150)
         .device("MP5", Kind::Pfet, ["Y", "MB", "VPWR"], 840, 150)
+        .lvt("MN1")
+        .lvt("MN2")
 }
 
 fn hint(device: &str, unit: i64, slot: i64, source_left: bool) -> Hint {

@@ -191,5 +191,87 @@ fn draw_unit<'a>(u: &mut Layout, at: impl Fn(Kind, i64) -> Option<&'a Device>) -
         let half = LICON_SIZE / 2 + NPC_ENCL_PLICON;
         u.add(Layer::Npc, Rect::new(0, GATE_Y - half, w, GATE_Y + half));
     }
+
+    for r in lvtn(&at)? {
+        u.add(Layer::Lvtn, r);
+    }
     Ok(())
+}
+
+/// lvtn over each run of neighbouring lvt nfets of a unit, as Magic grows it from their gates and
+/// closes the 0.17 um between neighbours; lvt fingers with a slot between lie 0.85 um apart, over
+/// lvtn.2.
+fn lvtn<'a>(at: &impl Fn(Kind, i64) -> Option<&'a Device>) -> Result<Vec<Rect>, String> {
+    let mut out = Vec::new();
+    let mut s = 0;
+    while s < SLOTS {
+        let Some(d) = at(Kind::Nfet, s).filter(|d| d.lvt) else {
+            s += 1;
+            continue;
+        };
+        let first = s;
+        while let Some(e) = at(Kind::Nfet, s + 1).filter(|e| e.lvt) {
+            if (e.w, e.l) != (d.w, d.l) {
+                return Err(format!("{} and {}: lvt fingers side by side must be of one size", d.name, e.name));
+            }
+            s += 1;
+        }
+        let (lo, hi) = diff_span(Kind::Nfet, d.w);
+        let left = track_x(gate_track(first)) - d.l / 2 - LVTN_ENCL_GATE;
+        let right = track_x(gate_track(s)) + d.l / 2 + LVTN_ENCL_GATE;
+        out.push(Rect::new(left, lo - LVTN_ENCL_GATE, right, hi + LVTN_ENCL_GATE));
+        s += 1;
+    }
+    Ok(out)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::circuit::Circuit;
+
+    #[test]
+    fn lvtn_covers_runs_of_lvt_fingers() {
+        println!("test: one lvtn rectangle a run of lvt fingers, and none for standard ones");
+        let c = Circuit::new("t")
+            .device("MA", Kind::Nfet, ["M", "S", "A"], 520, 150)
+            .device("MB", Kind::Nfet, ["M", "T", "B"], 520, 150)
+            .device("MC", Kind::Nfet, ["Y", "M", "VGND"], 700, 150)
+            .device("MD", Kind::Nfet, ["Y", "M", "VGND"], 700, 150)
+            .lvt("MA")
+            .lvt("MB");
+        let d = |name: &str| c.devices.iter().find(|d| d.name == name).unwrap();
+
+        // MA and MB side by side share one rectangle, 0.18 um past both gates
+        let slots = [Some(d("MA")), Some(d("MB")), Some(d("MC")), None];
+        let at = |kind: Kind, s: i64| if kind == Kind::Nfet && (0..SLOTS).contains(&s) { slots[s as usize] } else { None };
+        let rects = lvtn(&at).unwrap();
+        assert_eq!(rects.len(), 1);
+        let (lo, hi) = diff_span(Kind::Nfet, 520);
+        assert_eq!(rects[0], Rect::new(track_x(gate_track(0)) - 75 - 180, lo - 180, track_x(gate_track(1)) + 75 + 180, hi + 180));
+
+        // with a standard finger between them, two rectangles
+        let slots = [Some(d("MA")), Some(d("MC")), Some(d("MB")), None];
+        let at = |kind: Kind, s: i64| if kind == Kind::Nfet && (0..SLOTS).contains(&s) { slots[s as usize] } else { None };
+        assert_eq!(lvtn(&at).unwrap().len(), 2);
+
+        // none for standard fingers
+        let slots = [Some(d("MC")), Some(d("MD")), None, None];
+        let at = |kind: Kind, s: i64| if kind == Kind::Nfet && (0..SLOTS).contains(&s) { slots[s as usize] } else { None };
+        assert!(lvtn(&at).unwrap().is_empty());
+    }
+
+    #[test]
+    fn lvt_fingers_of_two_sizes_side_by_side_are_refused() {
+        println!("test: lvt fingers of unequal width side by side fail");
+        let c = Circuit::new("t")
+            .device("MA", Kind::Nfet, ["M", "S", "A"], 520, 150)
+            .device("MB", Kind::Nfet, ["M", "T", "B"], 700, 150)
+            .lvt("MA")
+            .lvt("MB");
+        let slots = [Some(&c.devices[0]), Some(&c.devices[1]), None, None];
+        let at = |kind: Kind, s: i64| if kind == Kind::Nfet && (0..SLOTS).contains(&s) { slots[s as usize] } else { None };
+        let error = lvtn(&at).unwrap_err();
+        assert!(error.contains("MA and MB"), "{error}");
+    }
 }

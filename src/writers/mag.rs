@@ -31,6 +31,7 @@ enum Paint {
     Locali,
     Viali,
     Metal1,
+    Nmoslvt,
 }
 
 impl Paint {
@@ -39,6 +40,7 @@ impl Paint {
             Paint::Nwell => "nwell",
             Paint::Pwell => "pwell",
             Paint::Nmos => "nmos",
+            Paint::Nmoslvt => "nmoslvt",
             Paint::Pmos => "pmos",
             Paint::Ndiff => "ndiff",
             Paint::Pdiff => "pdiff",
@@ -240,6 +242,7 @@ fn active(grid: &Grid, cell: usize) -> Option<Paint> {
         return Some(match (licon, poly, n_type) {
             (true, _, true) => Paint::Ndiffc,
             (true, _, false) => Paint::Pdiffc,
+            (false, true, true) if grid.has(Layer::Lvtn, cell) => Paint::Nmoslvt,
             (false, true, true) => Paint::Nmos,
             (false, true, false) => Paint::Pmos,
             (false, false, true) => Paint::Ndiff,

@@ -71,7 +71,7 @@ signoff supplies the extracted netlists, the models and the temperature.
 | `swing.sp`, `swing.py` | each reduced-swing node's level 6 ns after the input edge against its restoring stage's switching level, and when that stage's output comes within 10% of its rail | signoff (`swing_margin` and `swing_settle` rows) |
 | `keeper.sp` | each keeper against the pass device that pulls its node low | `make corners` |
 | `corners.py` | both benches at the skewed corners and at ff, 1.95 V, -40 C, on the netlists that `signoff extract` writes; writes `reports/corners.md` | `make corners`, under `make test` |
-| `vth_hand.py`, `pass_level.sp` | a passed high from the kit's model card by hand, against ngspice | `bash benches/vth_hand_run.sh`, under `make test` |
+| `vth_hand.py`, `pass_level.sp` | the hand calculation of the high level that mux2p_1's lvt pass nfet passes, from the kit's model card, against ngspice | `bash benches/vth_hand_run.sh`, under `make test` |
 
 `make corners` fails on a negative margin, on contention or on a node that is
 not restored within its step, except for the misses listed in

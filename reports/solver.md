@@ -45,34 +45,39 @@ three times the work.
 placement) and the two-unit test circuits in `tests/cases/slices/` (fingers
 fixed by hints) with `switchslice case`, each with the pin plan and the
 benchmark work in its case file. The table is the output of
-`solver/bench.py --jobs 5 --cases inv_2 mux2p_1 xor2x_1 twounit_inv
-twounit_buf` for the commit that adds this report, with the five cases built
-at once on the development machine while a booth_sel_1 search ran beside them
-(the bench took 799 s). booth_sel_1 is left out of the table and of the total,
-for the reason in the next section. Each stage shows its status, objective,
-runs, conflicts and work. The root bound is the least bound of any placement,
-and Variables and Constraints are those of the model of the placement that was
-kept.
+`solver/bench.py --jobs 4 --cases inv_2 mux2p_1 xor2x_1 twounit_inv
+twounit_buf` for the commit that adds mux2p_1 and xor2x_1 to the library,
+with the column-length and pad-bend rules in the model, run on the
+development machine beside the library build (the bench took 938 s).
+booth_sel_1 is left out of the table and of the total, for the reason in the
+next section. Each stage shows its status, objective, runs, conflicts and
+work. The root bound is the least bound of any placement, and Variables and
+Constraints are those of the model of the placement that was kept. The
+benchmark circuits of mux2p_1, xor2x_1 and booth_sel_1 are the first readings
+of their cells (a GDI mux, a GDI XOR with a keeper and the selector with a
+pfet stack); the drawn cells differ, for the reasons in `doc/spec.rst`.
 
 | Case | Units | Fingers | Placement | Nets | Placements listed | Root bound | Variables | Constraints | length | balance | Wall (s) | One unit fewer |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| inv_2 | 1 | 4 | free | 4 | 159 | 11,564 | 5,567 | 7,960 | OPTIMAL 13,607 / 28 / 3,128 / 20,907 | OPTIMAL 0 / 6 / 6,978 / 15,022 | 176.4 | none (one unit) |
-| mux2p_1 | 1 | 6 | free | 8 | 16 | 15,986 | 15,471 | 20,639 | OPTIMAL 19,048 / 10 / 1,597 / 14,319 | OPTIMAL 1,783 / 1 / 109 / 182 | 78.9 | none (one unit) |
-| xor2x_1 | 2 | 10 | free | 8 | 7,647 | 28,227 | 18,276 | 25,144 | OPTIMAL 29,250 / 26 / 12,256 / 120,865 | OPTIMAL 253 / 1 / 3,167 / 19,784 | 798.6 | ruled out by finger count |
-| twounit_inv | 2 | 4 | fixed | 4 | 1 | 16,665 | 2,633 | 4,218 | OPTIMAL 16,665 / 2 / 944 / 9,651 | OPTIMAL 0 / 1 / 0 / 0 | 59.0 | not asked (a test circuit, tall on purpose) |
-| twounit_buf | 2 | 6 | fixed | 5 | 1 | 18,025 | 12,693 | 17,954 | OPTIMAL 18,709 / 2 / 3,290 / 30,665 | OPTIMAL 244 / 1 / 3,924 / 17,437 | 251.1 | not asked (a test circuit, tall on purpose) |
+| inv_2 | 1 | 4 | free | 4 | 158 | 11,564 | 7,716 | 10,850 | OPTIMAL 13,607 / 26 / 2,836 / 20,008 | OPTIMAL 494 / 4 / 5,611 / 12,050 | 123.4 | none (one unit) |
+| mux2p_1 | 1 | 6 | free | 8 | 16 | 15,986 | 15,471 | 20,839 | OPTIMAL 19,048 / 10 / 2,696 / 17,360 | OPTIMAL 1,783 / 1 / 107 / 212 | 71.0 | none (one unit) |
+| xor2x_1 | 2 | 10 | free | 8 | 6,793 | 28,227 | 18,276 | 25,724 | OPTIMAL 29,250 / 26 / 17,552 / 190,130 | OPTIMAL 509 / 1 / 1,703 / 4,963 | 937.4 | ruled out by finger count |
+| twounit_inv | 2 | 4 | fixed | 4 | 1 | 16,665 | 2,633 | 4,388 | OPTIMAL 16,665 / 2 / 1,349 / 14,022 | OPTIMAL 0 / 1 / 0 / 0 | 68.8 | not asked (a test circuit, tall on purpose) |
+| twounit_buf | 2 | 6 | fixed | 5 | 1 | 18,025 | 12,693 | 18,436 | OPTIMAL 18,709 / 2 / 2,066 / 16,530 | OPTIMAL 750 / 1 / 9,137 / 27,875 | 163.6 | not asked (a test circuit, tall on purpose) |
 
-Total conflict count: 35,393
+Total conflict count: 43,057
 
 The conflicts are those of every run of every stage, the length stage of the
-balance runs included. Against the whole-cell models of the previous change
+balance runs included. The previous run of this bench, before the two new
+rules, counted 35,393. The pad-bend rule forbids layouts that broke m1.2 at a
+pad, and it raised three balance optima: inv_2 from 0 to 494 (49.4 ohm),
+xor2x_1 from 253 to 509 and twounit_buf from 244 to 750. The length optima
+are unchanged. Against the whole-cell models of the earlier change
 (1,937,563 conflicts, three cases without a proof) every case but booth_sel_1
-now closes at every stage. The times set as targets (60 s for a one-unit case
+closes at every stage. The times set as targets (60 s for a one-unit case
 and 5 minutes for a two-unit one, on one thread) are met by twounit_inv and
-twounit_buf, and missed by inv_2 (176 s), mux2p_1 (79 s) and xor2x_1 (799 s)
-in this run. Built one at a time with only the booth_sel_1 search beside
-them, inv_2 took 185 s and mux2p_1 82 s, so both one-unit targets are missed
-on this machine. In inv_2 the ten placements with the least bounds cannot be
+twounit_buf, and missed by inv_2 (123 s), mux2p_1 (71 s) and xor2x_1 (937 s)
+in this run. In inv_2 the ten placements with the least bounds cannot be
 routed with the benchmark's pin plan (A on row 3, track 4), and each takes
 about 1,300 thousandths to prove so; in every case the solver's own time is
 several times its deterministic time for these LP-heavy models.
@@ -89,7 +94,15 @@ Lagrangian bound over the one-net-a-vertex rule was tried on the first three
 placements of inv_2, xor2x_1 and booth_sel_1 and raised none of them by more
 than one edge, so the gap comes from the contact and pad spacing families,
 not from nets sharing vertices. A search of booth_sel_1 with a budget of
-2,400,000 thousandths was still running when this report was written.
+2,400,000 thousandths made two runs, and its third had run for about 40
+minutes without an answer when it was stopped. The first two placements were
+then solved without a cap, with the placement search's own model written for
+each and CP-SAT run for 30 minutes on one worker with its progress logged
+(before the two new rules). Placement 0 (bound 40,130) found its first layout
+after 676 s and ended with a layout of 48,302 and a proved bound of 44,036;
+placement 1 (bound 40,470) ended at 48,979 against 46,200. The least layout of
+the best placement therefore lies 11 to 24 edges above its routing bound, so
+every placement whose bound lies within that gap would have to be solved.
 
 Its listing was the first obstacle. In an earlier bench run it stopped at a
 limit of 5,000,000 search nodes before any solver run, because each pass
