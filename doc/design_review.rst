@@ -695,8 +695,10 @@ runs of its own. Each finding and what was done with it is below.
        transmission gate, not an inverter.
      - Recorded as the candidate for booth_sel_1, which stays open
        (``brief:cell:booth_sel_1``). It changes booth_enc_1's ports and
-       breaks the rule that every pass chain ends in a restoring inverter,
-       so it needs a decision on both first.
+       breaks the rule that every pass chain ends in a restoring inverter.
+       With an output inverter added (16 fingers, eight columns) the crate's
+       placement listing finds no legal placement in two units, so it needs
+       a decision on both first.
    * - 7
      - low
      - The port table said that both xor2x_1 inputs reach a source, and the
