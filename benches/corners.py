@@ -33,24 +33,12 @@ DRIVE_LINE = re.compile(rf"^(nfet_current|pfet_current) = ({NUMBER})$")
 
 def read_keeper(text):
     """Return the keeper figures of a deck log and a list of problems."""
-    figures, problems = {}, []
-    for number, line in enumerate(text.splitlines(), 1):
-        line = line.rstrip()
-        if line.startswith("Error") or "simulation(s) aborted" in line:
-            problems.append(f"line {number}: ngspice reported an error: {line}")
-            continue
-        if not line.startswith(("hold_", "fight_", "pulled_")):
-            continue
-        match = KEEPER_LINE.match(line)
-        if not match:
-            problems.append(f"line {number}: garbled figure: {line}")
-            continue
-        name, value = match.group(1), decimal.Decimal(match.group(2))
+    def out_of_range(name, value):
         if not swing.LOWEST <= value <= swing.HIGHEST:
-            problems.append(f"line {number}: {name} = {value} V is outside the rails' reach")
-            continue
-        figures[name] = value
-    return figures, problems
+            return f"{name} = {value} V is outside the rails' reach"
+        return None
+
+    return swing.read_figures(text, KEEPER_LINE, ("hold_", "fight_", "pulled_"), out_of_range)
 
 
 def judge_keeper(figures, supply, nodes=KEEPER_NODES):

@@ -73,17 +73,22 @@ def out_of_range(name, value):
 
 def read_log(text):
     """Return the figures of a deck log and a list of problems."""
+    return read_figures(text, FIGURE_LINE, PREFIXES, out_of_range)
+
+
+def read_figures(text, pattern, prefixes, out_of_range):
+    """Return the figures whose names start with one of prefixes, and a list of problems."""
     figures, problems = {}, []
     for number, line in enumerate(text.splitlines(), 1):
         line = line.rstrip()
         if line.startswith("Error") or "simulation(s) aborted" in line:
             problems.append(f"line {number}: ngspice reported an error: {line}")
             continue
-        if not line.startswith(PREFIXES):
+        if not line.startswith(prefixes):
             continue
 
         # Take the figure only in its exact form, finite and within its range
-        match = FIGURE_LINE.match(line)
+        match = pattern.match(line)
         if not match:
             problems.append(f"line {number}: garbled figure: {line}")
             continue

@@ -7,7 +7,7 @@ pub mod xor2x_1;
 
 use crate::circuit::Circuit;
 use crate::geom::Layout;
-use crate::slice::SliceSpec;
+use crate::slice::{Balance, Hint, Pin, SliceSpec};
 use crate::writers::lef::Class;
 
 pub enum Recipe {
@@ -61,4 +61,39 @@ pub fn find(name: &str) -> Result<&'static CellDef, String> {
         let names: Vec<_> = CELLS.iter().map(|c| c.name).collect();
         format!("no cell named {name:?}; the library has {}", names.join(", "))
     })
+}
+
+/// Hints from (device, unit, slot, source on the left) rows.
+pub fn hints(rows: &[(&str, i64, i64, bool)]) -> Vec<Hint> {
+    rows.iter()
+        .map(|&(device, unit, slot, source_left)| Hint { device: device.into(), unit, slot, source_left: Some(source_left) })
+        .collect()
+}
+
+/// Balance of an output stage: the pull-up finger's source and drain paths against the pull-down's.
+pub fn output_balance(up: &str, down: &str) -> Balance {
+    Balance {
+        up: vec![(up.into(), Pin::Source), (up.into(), Pin::Drain)],
+        down: vec![(down.into(), Pin::Source), (down.into(), Pin::Drain)],
+    }
+}
+
+/// A cell's Verilog model from its ports, each with its direction keyword, and its function's
+/// assign statements.
+pub fn verilog_model(name: &str, ports: &[(&str, &str)], assigns: &[&str]) -> String {
+    let names: Vec<&str> = ports.iter().map(|(port, _)| *port).collect();
+    let mut text = format!(
+        "// {name} model, written by the switchslice crate; the function is written apart from the circuit\n\
+         `timescale 1ns / 1ps\n`celldefine\nmodule {name} ({});\n",
+        names.join(", ")
+    );
+    for (port, direction) in ports {
+        text.push_str(&format!("  {direction} {port};\n"));
+    }
+    text.push('\n');
+    for assign in assigns {
+        text.push_str(&format!("  assign {assign};\n"));
+    }
+    text.push_str("endmodule\n`endcelldefine\n");
+    text
 }

@@ -1,7 +1,7 @@
 // Pass-gate 2:1 mux
 
 use crate::circuit::{Circuit, Direction, Kind};
-use crate::slice::{Balance, Hint, Pin, PortPlan, SliceSpec};
+use crate::slice::{PortPlan, SliceSpec};
 
 /// Two lvt nfets pass A0 or A1 onto M, so M is low at full swing and high at VDD less their low
 /// threshold.
@@ -30,9 +30,6 @@ pub fn circuit() -> Circuit {
         .lvt("MN2")
 }
 
-fn hint(device: &str, unit: i64, slot: i64, source_left: bool) -> Hint {
-    Hint { device: device.into(), unit, slot, source_left: Some(source_left) }
-}
 
 pub fn spec() -> SliceSpec {
     SliceSpec {
@@ -44,11 +41,8 @@ pub fn spec() -> SliceSpec {
             PortPlan { port: "S".into(), row: 4, track: Some(2) },
             PortPlan { port: "Y".into(), row: 10, track: Some(7) },
         ],
-        hints: HINTS.iter().map(|&(d, u, s, l)| hint(d, u, s, l)).collect(),
-        balance: Balance {
-            up: vec![("MP5".into(), Pin::Source), ("MP5".into(), Pin::Drain)],
-            down: vec![("MN5".into(), Pin::Source), ("MN5".into(), Pin::Drain)],
-        },
+        hints: super::hints(HINTS),
+        balance: super::output_balance("MP5", "MN5"),
         work: vec![("length".into(), 66_906), ("balance".into(), 291_180)],
     }
 }
@@ -66,10 +60,9 @@ const HINTS: &[(&str, i64, i64, bool)] = &[
 ];
 
 pub fn verilog() -> String {
-    "// mux2p_1 model, written by the switchslice crate; the function is written apart from the circuit\n\
-     `timescale 1ns / 1ps\n\
-     `celldefine\n\
-     module mux2p_1 (A0, A1, S, VGND, VNB, VPB, VPWR, Y);\n  input A0;\n  input A1;\n  input S;\n  inout VGND;\n  inout VNB;\n  inout VPB;\n  inout VPWR;\n  output Y;\n\n  assign Y = S ? A1 : A0;\nendmodule\n\
-     `endcelldefine\n"
-        .to_string()
+    super::verilog_model(
+        "mux2p_1",
+        &[("A0", "input"), ("A1", "input"), ("S", "input"), ("VGND", "inout"), ("VNB", "inout"), ("VPB", "inout"), ("VPWR", "inout"), ("Y", "output")],
+        &["Y = S ? A1 : A0"],
+    )
 }

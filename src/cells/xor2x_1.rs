@@ -1,7 +1,7 @@
 // Dual-rail XOR from a completed mGDI cell
 
 use crate::circuit::{Circuit, Direction, Kind};
-use crate::slice::{Balance, Hint, Pin, PortPlan, SliceSpec};
+use crate::slice::{PortPlan, SliceSpec};
 
 /// The mGDI XOR of the MACGDI paper (Table III: G = B, N = A', P = A) has MN2 pass AN while B is
 /// high and MP3 pass A while B is low. MP2 and MN3, gated by BN, complete each branch to a
@@ -31,9 +31,6 @@ pub fn circuit() -> Circuit {
         .device("MP5", Kind::Pfet, ["X", "XN", "VPWR"], 840, 150)
 }
 
-fn hint(device: &str, unit: i64, slot: i64, source_left: bool) -> Hint {
-    Hint { device: device.into(), unit, slot, source_left: Some(source_left) }
-}
 
 pub fn spec() -> SliceSpec {
     SliceSpec {
@@ -45,11 +42,8 @@ pub fn spec() -> SliceSpec {
             PortPlan { port: "X".into(), row: 10, track: Some(1) },
             PortPlan { port: "XN".into(), row: 12, track: Some(5) },
         ],
-        hints: HINTS.iter().map(|&(d, u, s, l)| hint(d, u, s, l)).collect(),
-        balance: Balance {
-            up: vec![("MP5".into(), Pin::Source), ("MP5".into(), Pin::Drain)],
-            down: vec![("MN5".into(), Pin::Source), ("MN5".into(), Pin::Drain)],
-        },
+        hints: super::hints(HINTS),
+        balance: super::output_balance("MP5", "MN5"),
         work: vec![("length".into(), 85_739), ("balance".into(), 12_166)],
     }
 }
@@ -70,10 +64,9 @@ const HINTS: &[(&str, i64, i64, bool)] = &[
 ];
 
 pub fn verilog() -> String {
-    "// xor2x_1 model, written by the switchslice crate; the function is written apart from the circuit\n\
-     `timescale 1ns / 1ps\n\
-     `celldefine\n\
-     module xor2x_1 (A, B, VGND, VNB, VPB, VPWR, X, XN);\n  input A;\n  input B;\n  inout VGND;\n  inout VNB;\n  inout VPB;\n  inout VPWR;\n  output X;\n  output XN;\n\n  assign X = A ^ B;\n  assign XN = ~(A ^ B);\nendmodule\n\
-     `endcelldefine\n"
-        .to_string()
+    super::verilog_model(
+        "xor2x_1",
+        &[("A", "input"), ("B", "input"), ("VGND", "inout"), ("VNB", "inout"), ("VPB", "inout"), ("VPWR", "inout"), ("X", "output"), ("XN", "output")],
+        &["X = A ^ B", "XN = ~(A ^ B)"],
+    )
 }

@@ -230,6 +230,11 @@ mod tests {
     use super::*;
     use crate::circuit::Circuit;
 
+    /// The finger of each nfet slot of a unit, and no pfet.
+    fn nfets_at<'a>(slots: [Option<&'a Device>; 4]) -> impl Fn(Kind, i64) -> Option<&'a Device> {
+        move |kind, s| if kind == Kind::Nfet && (0..SLOTS).contains(&s) { slots[s as usize] } else { None }
+    }
+
     #[test]
     fn lvtn_covers_runs_of_lvt_fingers() {
         println!("test: one lvtn rectangle a run of lvt fingers, and none for standard ones");
@@ -244,7 +249,7 @@ mod tests {
 
         // MA and MB side by side share one rectangle, 0.18 um past both gates
         let slots = [Some(d("MA")), Some(d("MB")), Some(d("MC")), None];
-        let at = |kind: Kind, s: i64| if kind == Kind::Nfet && (0..SLOTS).contains(&s) { slots[s as usize] } else { None };
+        let at = nfets_at(slots);
         let rects = lvtn(&at).unwrap();
         assert_eq!(rects.len(), 1);
         let (lo, hi) = diff_span(Kind::Nfet, 520);
@@ -252,12 +257,12 @@ mod tests {
 
         // with a standard finger between them, two rectangles
         let slots = [Some(d("MA")), Some(d("MC")), Some(d("MB")), None];
-        let at = |kind: Kind, s: i64| if kind == Kind::Nfet && (0..SLOTS).contains(&s) { slots[s as usize] } else { None };
+        let at = nfets_at(slots);
         assert_eq!(lvtn(&at).unwrap().len(), 2);
 
         // none for standard fingers
         let slots = [Some(d("MC")), Some(d("MD")), None, None];
-        let at = |kind: Kind, s: i64| if kind == Kind::Nfet && (0..SLOTS).contains(&s) { slots[s as usize] } else { None };
+        let at = nfets_at(slots);
         assert!(lvtn(&at).unwrap().is_empty());
     }
 
@@ -270,7 +275,7 @@ mod tests {
             .lvt("MA")
             .lvt("MB");
         let slots = [Some(&c.devices[0]), Some(&c.devices[1]), None, None];
-        let at = |kind: Kind, s: i64| if kind == Kind::Nfet && (0..SLOTS).contains(&s) { slots[s as usize] } else { None };
+        let at = nfets_at(slots);
         let error = lvtn(&at).unwrap_err();
         assert!(error.contains("MA and MB"), "{error}");
     }
