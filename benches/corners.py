@@ -22,8 +22,8 @@ CORNERS = [
 CELLS = ("mux2p_1",)
 KEEPER_NODES = {"mux2p_1": ("M", ("a1_fall", "s_fall"))}
 
-# Known misses, each with its reason, as (corner, node, check); every other negative figure fails
-MISSES = {}
+PENDING = ROOT / "signoff/pending"
+MISS_KEY = "switchslice:miss:corners_"
 
 WORD = swing.WORD
 NUMBER = swing.NUMBER
@@ -65,12 +65,55 @@ def judge_keeper(figures, supply, nodes=KEEPER_NODES):
     return results, problems
 
 
-def sort_out(corner, stem, check, text, table=MISSES):
+def miss_key(corner, stem, check):
+    """Return the pending key of a miss, switchslice:miss:corners_<corner>_<stem>_<check>."""
+    return f"{MISS_KEY}{corner}_{stem}_{check}"
+
+
+def read_misses(path=PENDING):
+    """Return the corner misses of the pending list as {key: reason}; raise ValueError on a bad list.
+
+    A listed miss is a row of signoff/pending whose key is exactly
+    switchslice:miss:corners_<corner>_<stem>_<check> (for example
+    switchslice:miss:corners_ff_n40C_1v95_mux2p_1__M_contention), followed by whitespace and the
+    reason. The check is margin, settle, contention or pull, as main calls sort_out. Rows under
+    other keys are left to signoff."""
+    try:
+        text = pathlib.Path(path).read_text(encoding="utf-8")
+    except OSError as error:
+        raise ValueError(f"cannot read the pending list {path}: {error.strerror}")
+    except UnicodeDecodeError as error:
+        raise ValueError(f"the pending list {path} is not UTF-8: {error}")
+
+    # Keep the rows under the corner key
+    misses = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        fields = line.split(None, 1)
+        if not fields or not fields[0].startswith(MISS_KEY):
+            continue
+        key = fields[0]
+        reason = fields[1].strip() if len(fields) > 1 else ""
+        where = f"{path} line {number}"
+        if key == MISS_KEY or not reason:
+            raise ValueError(f"{where}: garbled row {line.strip()!r}, needs a key under {MISS_KEY} and a reason")
+        if key in misses:
+            raise ValueError(f"{where}: {key} is listed twice")
+        misses[key] = reason
+    return misses
+
+
+def sort_out(corner, stem, check, text, misses):
     """Return whether a negative figure is a listed miss, and its line for the report."""
-    reason = table.get((corner, stem, check))
-    if reason:
-        return True, f"{corner}: {text} (listed miss: {reason})"
-    return False, f"{corner}: {text}"
+    key = miss_key(corner, stem, check)
+    if key in misses:
+        return True, f"{corner}: {text} (listed miss: {misses[key]})"
+    return False, f"{corner}: {text} (no pending row {key})"
+
+
+def shown(path):
+    """Return a path relative to the repository root when it lies inside it."""
+    path = pathlib.Path(path).resolve()
+    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
 
 
 def run_deck(deck, corner, section, supply, temperature, folder):
@@ -114,7 +157,14 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Swing and keeper benches at the skewed and fast corners.")
     parser.add_argument("--out", default=str(ROOT / "build/corners"))
     parser.add_argument("--report", default=str(ROOT / "reports/corners.md"))
+    parser.add_argument("--pending", default=str(PENDING), help="pending list that holds the listed misses")
     arguments = parser.parse_args(argv)
+    try:
+        pending = read_misses(arguments.pending)
+    except ValueError as error:
+        print(f"corners: {error}", file=sys.stderr)
+        return 1
+    print(f"corners: {len(pending)} listed misses in {shown(arguments.pending)}")
     if not os.environ.get("PDK_ROOT"):
         print("corners: PDK_ROOT is not set", file=sys.stderr)
         return 1
@@ -124,10 +174,12 @@ def main(argv=None):
             return 1
 
     failures, misses, rows_swing, rows_keeper, rows_drive = [], [], [], [], []
+    used = set()
 
     def judge(corner, stem, check, text):
-        listed, line = sort_out(corner, stem, check, text)
+        listed, line = sort_out(corner, stem, check, text, pending)
         (misses if listed else failures).append(line)
+        used.add(miss_key(corner, stem, check))
 
     for corner, section, supply, temperature, decks in CORNERS:
         out = pathlib.Path(arguments.out) / corner
@@ -174,7 +226,8 @@ def main(argv=None):
     # Write the report
     lines = ["# Corner benches", "",
              "Written by `benches/corners.py` (`make corners`) from the netlists that `signoff extract` writes.",
-             "Do not edit: run `make corners` again.", "",
+             "Do not edit: run `make corners` again.",
+             f"Listed misses are the `{MISS_KEY}` rows of `{shown(arguments.pending)}`.", "",
              "| Corner | Kit section | Minimum nfet (uA) | Minimum pfet (uA) |", "|---|---|---|---|"]
     lines += [f"| {c} | {s} | {n:.1f} | {p:.1f} |" for c, s, n, p in rows_drive]
     lines += ["", "| Corner | Node | Swing margin (mV) | Restored after the edge (ns) | Slack in the step (ns) |",
@@ -190,6 +243,8 @@ def main(argv=None):
 
     for miss in misses:
         print(f"corners: MISS {miss}")
+    for key in sorted(set(pending) - used):
+        print(f"corners: {key} matched no negative figure in this run")
     for failure in failures:
         print(f"corners: FAIL {failure}", file=sys.stderr)
     return 1 if failures else 0

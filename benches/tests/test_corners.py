@@ -4,6 +4,8 @@ import decimal
 import pathlib
 import sys
 
+import pytest
+
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 import corners  # noqa: E402
 
@@ -79,11 +81,85 @@ def test_empty_log_fails():
     assert not results and len(problems) == 8
 
 
-def test_only_a_listed_miss_is_kept():
-    print("test: a listed miss is reported, anything else fails")
-    table = {("snfp_n40C_1v60", "mux2p_1__M", "settle"): "reason"}
-    listed, line = corners.sort_out("snfp_n40C_1v60", "mux2p_1__M", "settle", "late", table)
-    assert listed and "listed miss: reason" in line
-    for corner, check in [("fnsp_n40C_1v60", "settle"), ("snfp_n40C_1v60", "margin")]:
-        listed, line = corners.sort_out(corner, "mux2p_1__M", check, "late", table)
-        assert not listed and "listed miss" not in line
+KEY = "switchslice:miss:corners_ff_n40C_1v95_mux2p_1__M_contention"
+OTHER_ROWS = "switchslice:liberty:*                 Liberty is not characterised yet\nmac8:*  not built yet\n"
+
+
+def pending(tmp_path, rows):
+    path = tmp_path / "pending"
+    path.write_text(OTHER_ROWS + rows, encoding="utf-8")
+    return path
+
+
+def sorted_out(misses, corner="ff_n40C_1v95", stem="mux2p_1__M", check="contention"):
+    return corners.sort_out(corner, stem, check, "the keeper wins by 3.0 mV", misses)
+
+
+def test_listed_miss_passes(tmp_path):
+    print("test: a negative figure with its pending row is a listed miss")
+    misses = corners.read_misses(pending(tmp_path, f"{KEY}   the keeper is sized for ss\tat -40 C\n"))
+    assert misses == {KEY: "the keeper is sized for ss\tat -40 C"}
+    listed, line = sorted_out(misses)
+    assert listed and line.endswith("(listed miss: the keeper is sized for ss\tat -40 C)")
+
+
+def test_unlisted_miss_fails(tmp_path):
+    print("test: the same figure without its row fails and names the key")
+    misses = corners.read_misses(pending(tmp_path, ""))
+    assert misses == {}
+    listed, line = sorted_out(misses)
+    assert not listed and "listed miss" not in line and f"no pending row {KEY}" in line
+
+
+def test_row_of_another_corner_node_or_check_does_not_cover(tmp_path):
+    print("test: a row for another corner, node or check covers nothing else")
+    rows = [
+        "switchslice:miss:corners_snfp_n40C_1v60_mux2p_1__M_contention other corner",
+        "switchslice:miss:corners_ff_n40C_1v95_xor2x_1__F_contention other node",
+        "switchslice:miss:corners_ff_n40C_1v95_mux2p_1__M_pull other check",
+        "switchslice:miss:corners_ff_n40C_1v95_mux2p_1__M no check",
+        f"{KEY}_extra longer key",
+    ]
+    misses = corners.read_misses(pending(tmp_path, "\n".join(rows) + "\n"))
+    assert len(misses) == len(rows)
+    listed, line = sorted_out(misses)
+    assert not listed and KEY in line
+    listed, line = sorted_out(misses, corner="snfp_n40C_1v60")
+    assert listed and "other corner" in line
+    listed, line = sorted_out(misses, stem="xor2x_1__F")
+    assert listed and "other node" in line
+
+
+def test_missing_pending_fails(tmp_path, capsys):
+    with capsys.disabled():
+        print("test: a missing or unreadable pending list fails")
+    for path, words in [(tmp_path / "nofile", "cannot read"), (tmp_path, "cannot read")]:
+        with pytest.raises(ValueError, match=words):
+            corners.read_misses(path)
+    undecodable = tmp_path / "latin"
+    undecodable.write_bytes(f"{KEY} caf\xe9\n".encode("latin-1"))
+    with pytest.raises(ValueError, match="not UTF-8"):
+        corners.read_misses(undecodable)
+
+    # The run stops before any deck
+    report = tmp_path / "corners.md"
+    assert corners.main(["--pending", str(tmp_path / "nofile"), "--report", str(report)]) == 1
+    assert "cannot read the pending list" in capsys.readouterr().err and not report.exists()
+
+
+def test_row_without_reason_fails(tmp_path):
+    print("test: a corner row with no reason, no name or listed twice is garbled")
+    for rows, words in [
+        (f"{KEY}\n", "garbled"),
+        (f"{KEY}   \t \n", "garbled"),
+        ("switchslice:miss:corners_ reason without a name\n", "garbled"),
+        (f"{KEY} first reason\n{KEY} second reason\n", "listed twice"),
+    ]:
+        with pytest.raises(ValueError, match=words):
+            corners.read_misses(pending(tmp_path, rows))
+
+
+def test_project_pending_list_reads():
+    print("test: the project's own pending list reads")
+    misses = corners.read_misses()
+    assert all(key.startswith(corners.MISS_KEY) and reason for key, reason in misses.items())

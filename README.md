@@ -73,9 +73,11 @@ signoff supplies the extracted netlists, the models and the temperature.
 | `corners.py` | both benches at the skewed corners and at ff, 1.95 V, -40 C, on the netlists that `signoff extract` writes; writes `reports/corners.md` | `make corners`, under `make test` |
 | `vth_hand.py`, `pass_level.sp` | the hand calculation of the high level that mux2p_1's lvt pass nfet passes, from the kit's model card, against ngspice | `bash benches/vth_hand_run.sh`, under `make test` |
 
-`make corners` fails on a negative margin, on contention or on a node that is
-not restored within its step, except for the misses listed in
-`benches/corners.py` with their reasons.
+`make corners` fails on a negative margin, on contention, or on a node that is
+not restored or not pulled low within its step, except for the misses listed
+in `signoff/pending` as `switchslice:miss:corners_` rows with their reasons.
+A failure names the row that would have listed it, and a pending list that is
+missing or has such a row without a reason fails the run.
 
 ## Sign-off
 
