@@ -87,6 +87,8 @@ MACRO inv_2
             RECT 1.785 2.125 1.955 2.295 ;
             RECT 1.785 2.125 1.955 2.635 ;
             RECT 1.785 2.465 1.955 2.635 ;
+            RECT 2.125 0.425 2.295 0.595 ;
+            RECT 2.125 0.425 2.635 0.595 ;
             RECT 2.125 1.105 2.295 1.275 ;
             RECT 2.125 1.105 2.295 1.615 ;
             RECT 2.125 1.105 2.635 1.275 ;
@@ -131,17 +133,15 @@ MACRO inv_2
             RECT 1.8 1.12 2.28 1.26 ;
             RECT 1.8 1.46 1.94 1.6 ;
             RECT 1.8 1.46 2.28 1.6 ;
+            RECT 2.095 0.365 2.325 0.655 ;
             RECT 2.14 0.44 2.28 0.58 ;
-            RECT 2.14 0.44 2.62 0.58 ;
             RECT 2.14 1.12 2.28 1.26 ;
             RECT 2.14 1.12 2.62 1.26 ;
             RECT 2.14 1.46 2.28 1.6 ;
             RECT 2.14 1.46 2.28 1.94 ;
             RECT 2.14 1.8 2.28 1.94 ;
             RECT 2.14 1.8 2.62 1.94 ;
-            RECT 2.435 0.365 2.665 0.655 ;
             RECT 2.435 1.725 2.665 2.015 ;
-            RECT 2.48 0.44 2.62 0.58 ;
             RECT 2.48 1.8 2.62 1.94 ;
             RECT 2.48 1.8 2.96 1.94 ;
             RECT 2.82 1.8 2.96 1.94 ;

@@ -75,6 +75,8 @@ MACRO mux2p_1
     END Y
     OBS
         LAYER li1 ;
+            RECT -0.085 0.765 0.255 0.935 ;
+            RECT 0.085 0.765 0.595 0.935 ;
             RECT 0.425 0.425 0.595 0.595 ;
             RECT 0.425 0.425 0.595 0.935 ;
             RECT 0.425 0.765 0.595 0.935 ;
@@ -98,21 +100,19 @@ MACRO mux2p_1
             RECT 1.105 1.785 1.275 1.955 ;
             RECT 1.105 1.785 1.275 2.295 ;
             RECT 1.105 2.125 1.275 2.295 ;
+            RECT 1.105 2.125 1.275 2.635 ;
             RECT 1.105 2.465 1.275 2.635 ;
             RECT 1.105 2.465 1.275 2.975 ;
-            RECT 1.105 2.465 1.615 2.635 ;
             RECT 1.105 2.805 1.275 2.975 ;
-            RECT 1.105 2.805 1.275 3.315 ;
+            RECT 1.105 2.805 1.615 2.975 ;
             RECT 1.105 3.145 1.275 3.315 ;
             RECT 1.105 3.145 1.275 3.655 ;
             RECT 1.105 3.485 1.275 3.655 ;
             RECT 1.105 3.485 1.275 3.995 ;
             RECT 1.105 3.825 1.275 3.995 ;
-            RECT 1.105 4.165 1.275 4.335 ;
-            RECT 1.105 4.165 1.275 4.675 ;
-            RECT 1.105 4.165 1.615 4.335 ;
             RECT 1.105 4.505 1.275 4.675 ;
             RECT 1.105 4.505 1.275 5.015 ;
+            RECT 1.105 4.505 1.615 4.675 ;
             RECT 1.105 4.845 1.275 5.015 ;
             RECT 1.105 4.845 1.275 5.355 ;
             RECT 1.105 5.185 1.275 5.355 ;
@@ -130,8 +130,6 @@ MACRO mux2p_1
             RECT 1.445 1.785 1.615 1.955 ;
             RECT 1.445 1.785 1.615 2.295 ;
             RECT 1.445 2.125 1.615 2.295 ;
-            RECT 1.445 2.125 1.615 2.635 ;
-            RECT 1.445 2.465 1.615 2.635 ;
             RECT 1.445 2.805 1.615 2.975 ;
             RECT 1.445 2.805 1.615 3.315 ;
             RECT 1.445 3.145 1.615 3.315 ;
@@ -141,9 +139,9 @@ MACRO mux2p_1
             RECT 1.445 3.825 1.615 3.995 ;
             RECT 1.445 3.825 1.615 4.335 ;
             RECT 1.445 4.165 1.615 4.335 ;
+            RECT 1.445 4.165 1.615 4.675 ;
             RECT 1.445 4.165 1.955 4.335 ;
             RECT 1.445 4.505 1.615 4.675 ;
-            RECT 1.445 4.505 1.955 4.675 ;
             RECT 1.785 0.085 1.955 0.255 ;
             RECT 1.785 0.085 2.295 0.255 ;
             RECT 1.785 0.425 1.955 0.595 ;
@@ -180,8 +178,8 @@ MACRO mux2p_1
             RECT 2.125 2.465 2.635 2.635 ;
             RECT 2.125 3.825 2.295 3.995 ;
             RECT 2.125 3.825 2.295 4.335 ;
+            RECT 2.125 3.825 2.635 3.995 ;
             RECT 2.125 4.165 2.295 4.335 ;
-            RECT 2.125 4.165 2.635 4.335 ;
             RECT 2.465 0.085 2.635 0.255 ;
             RECT 2.465 0.085 2.635 0.595 ;
             RECT 2.465 0.425 2.635 0.595 ;
@@ -199,8 +197,8 @@ MACRO mux2p_1
             RECT 2.465 3.145 2.635 3.315 ;
             RECT 2.465 3.145 2.635 3.655 ;
             RECT 2.465 3.485 2.635 3.655 ;
-            RECT 2.465 4.165 2.635 4.335 ;
-            RECT 2.465 4.165 2.975 4.335 ;
+            RECT 2.465 3.825 2.635 3.995 ;
+            RECT 2.465 3.825 2.975 3.995 ;
             RECT 2.465 4.505 2.635 4.675 ;
             RECT 2.465 4.505 2.635 5.015 ;
             RECT 2.465 4.845 2.635 5.015 ;
@@ -217,8 +215,11 @@ MACRO mux2p_1
             RECT 3.145 0.425 3.315 0.595 ;
             RECT 3.145 0.425 3.315 0.935 ;
             RECT 3.145 0.765 3.315 0.935 ;
+            RECT 3.145 0.765 3.315 1.275 ;
+            RECT 3.145 1.105 3.315 1.275 ;
             RECT 3.145 1.445 3.315 1.615 ;
             RECT 3.145 1.445 3.315 1.955 ;
+            RECT 3.145 1.445 3.655 1.615 ;
             RECT 3.145 1.785 3.315 1.955 ;
             RECT 3.145 1.785 3.315 2.295 ;
             RECT 3.145 2.125 3.315 2.295 ;
@@ -230,29 +231,34 @@ MACRO mux2p_1
             RECT 3.145 3.145 3.315 3.315 ;
             RECT 3.145 3.145 3.315 3.655 ;
             RECT 3.145 3.485 3.315 3.655 ;
+            RECT 3.485 1.445 3.655 1.615 ;
+            RECT 3.485 1.445 3.995 1.615 ;
+            RECT 3.825 1.445 4.165 1.615 ;
         LAYER met1 ;
-            RECT 0.1 0.78 0.58 0.92 ;
-            RECT 0.1 4.52 0.58 4.66 ;
-            RECT 0.395 0.705 0.625 0.995 ;
-            RECT 0.395 4.445 0.625 4.735 ;
-            RECT 0.44 0.78 0.58 0.92 ;
-            RECT 0.44 4.52 0.58 4.66 ;
-            RECT 0.44 4.52 0.92 4.66 ;
+            RECT 0.1 4.86 0.58 5 ;
+            RECT 0.395 4.785 0.625 5.075 ;
+            RECT 0.44 4.86 0.58 5 ;
+            RECT 0.44 4.86 0.92 5 ;
             RECT 0.78 1.46 1.26 1.6 ;
-            RECT 0.78 4.52 0.92 4.66 ;
-            RECT 0.78 4.52 1.26 4.66 ;
+            RECT 0.78 4.86 0.92 5 ;
+            RECT 0.78 4.86 1.26 5 ;
             RECT 1.075 0.705 1.305 0.995 ;
-            RECT 1.075 2.065 1.305 2.355 ;
+            RECT 1.075 3.085 1.305 3.375 ;
             RECT 1.12 0.78 1.26 0.92 ;
             RECT 1.12 0.78 1.6 0.92 ;
             RECT 1.12 1.46 1.26 1.6 ;
             RECT 1.12 1.46 1.6 1.6 ;
             RECT 1.12 2.14 1.26 2.28 ;
+            RECT 1.12 2.14 1.26 2.62 ;
             RECT 1.12 2.14 1.6 2.28 ;
-            RECT 1.12 4.52 1.26 4.66 ;
-            RECT 1.12 4.52 1.6 4.66 ;
-            RECT 1.415 2.745 1.645 3.035 ;
-            RECT 1.415 4.445 1.645 4.735 ;
+            RECT 1.12 2.48 1.26 2.62 ;
+            RECT 1.12 2.48 1.26 2.96 ;
+            RECT 1.12 2.82 1.26 2.96 ;
+            RECT 1.12 2.82 1.26 3.3 ;
+            RECT 1.12 3.16 1.26 3.3 ;
+            RECT 1.12 4.86 1.26 5 ;
+            RECT 1.12 4.86 1.6 5 ;
+            RECT 1.415 2.065 1.645 2.355 ;
             RECT 1.46 0.78 1.6 0.92 ;
             RECT 1.46 0.78 1.6 1.26 ;
             RECT 1.46 1.12 1.6 1.26 ;
@@ -260,17 +266,16 @@ MACRO mux2p_1
             RECT 1.46 1.46 1.6 1.6 ;
             RECT 1.46 1.46 1.94 1.6 ;
             RECT 1.46 2.14 1.6 2.28 ;
-            RECT 1.46 2.14 1.6 2.62 ;
-            RECT 1.46 2.48 1.6 2.62 ;
-            RECT 1.46 2.48 1.6 2.96 ;
-            RECT 1.46 2.82 1.6 2.96 ;
-            RECT 1.46 4.52 1.6 4.66 ;
+            RECT 1.46 4.86 1.6 5 ;
+            RECT 1.46 4.86 1.94 5 ;
+            RECT 1.755 4.785 1.985 5.075 ;
             RECT 1.8 1.12 1.94 1.26 ;
             RECT 1.8 1.12 2.28 1.26 ;
             RECT 1.8 1.46 1.94 1.6 ;
             RECT 1.8 1.46 1.94 1.94 ;
             RECT 1.8 1.8 1.94 1.94 ;
             RECT 1.8 1.8 2.28 1.94 ;
+            RECT 1.8 4.86 1.94 5 ;
             RECT 2.095 1.045 2.325 1.335 ;
             RECT 2.14 1.12 2.28 1.26 ;
             RECT 2.14 1.8 2.28 1.94 ;
@@ -286,14 +291,6 @@ MACRO mux2p_1
             RECT 2.48 4.52 2.62 4.66 ;
             RECT 2.775 1.725 3.005 2.015 ;
             RECT 2.82 1.8 2.96 1.94 ;
-            RECT 3.115 0.705 3.345 0.995 ;
-            RECT 3.115 0.85 3.345 1.19 ;
-            RECT 3.115 2.405 3.345 2.695 ;
-            RECT 3.16 0.78 3.3 0.92 ;
-            RECT 3.16 2.48 3.3 2.62 ;
-            RECT 3.16 2.48 3.64 2.62 ;
-            RECT 3.5 2.48 3.64 2.62 ;
-            RECT 3.5 2.48 3.98 2.62 ;
     END
 END mux2p_1
 END LIBRARY

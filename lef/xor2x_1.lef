@@ -75,6 +75,8 @@ MACRO xor2x_1
     END XN
     OBS
         LAYER li1 ;
+            RECT -0.085 0.765 0.255 0.935 ;
+            RECT 0.085 0.765 0.595 0.935 ;
             RECT 0.425 0.425 0.595 0.595 ;
             RECT 0.425 0.425 0.595 0.935 ;
             RECT 0.425 0.765 0.595 0.935 ;
@@ -98,12 +100,9 @@ MACRO xor2x_1
             RECT 0.765 3.825 0.935 3.995 ;
             RECT 0.765 3.825 0.935 4.335 ;
             RECT 0.765 4.165 0.935 4.335 ;
-            RECT 0.765 4.165 1.275 4.335 ;
-            RECT 1.105 0.085 1.275 0.255 ;
-            RECT 1.105 0.085 1.275 0.595 ;
-            RECT 1.105 0.085 1.615 0.255 ;
             RECT 1.105 0.425 1.275 0.595 ;
             RECT 1.105 0.425 1.275 0.935 ;
+            RECT 1.105 0.425 1.615 0.595 ;
             RECT 1.105 0.765 1.275 0.935 ;
             RECT 1.105 1.105 1.275 1.275 ;
             RECT 1.105 1.105 1.615 1.275 ;
@@ -120,15 +119,18 @@ MACRO xor2x_1
             RECT 1.105 3.145 1.275 3.315 ;
             RECT 1.105 3.145 1.275 3.655 ;
             RECT 1.105 3.485 1.275 3.655 ;
-            RECT 1.105 4.165 1.275 4.335 ;
             RECT 1.105 4.505 1.275 4.675 ;
             RECT 1.105 4.505 1.275 5.015 ;
             RECT 1.105 4.845 1.275 5.015 ;
             RECT 1.445 0.085 1.615 0.255 ;
+            RECT 1.445 0.085 1.615 0.595 ;
             RECT 1.445 0.085 1.955 0.255 ;
+            RECT 1.445 0.425 1.615 0.595 ;
+            RECT 1.445 0.765 1.615 0.935 ;
+            RECT 1.445 0.765 1.615 1.275 ;
+            RECT 1.445 0.765 1.955 0.935 ;
             RECT 1.445 1.105 1.615 1.275 ;
             RECT 1.445 1.105 1.615 1.615 ;
-            RECT 1.445 1.105 1.955 1.275 ;
             RECT 1.445 1.445 1.615 1.615 ;
             RECT 1.445 2.125 1.615 2.295 ;
             RECT 1.445 2.125 1.955 2.295 ;
@@ -149,8 +151,6 @@ MACRO xor2x_1
             RECT 1.785 0.425 1.955 0.595 ;
             RECT 1.785 0.425 1.955 0.935 ;
             RECT 1.785 0.765 1.955 0.935 ;
-            RECT 1.785 0.765 1.955 1.275 ;
-            RECT 1.785 1.105 1.955 1.275 ;
             RECT 1.785 1.445 1.955 1.615 ;
             RECT 1.785 1.445 1.955 1.955 ;
             RECT 1.785 1.785 1.955 1.955 ;
@@ -182,10 +182,6 @@ MACRO xor2x_1
             RECT 2.125 2.125 2.295 2.295 ;
             RECT 2.125 2.465 2.295 2.635 ;
             RECT 2.125 2.465 2.635 2.635 ;
-            RECT 2.125 2.805 2.295 2.975 ;
-            RECT 2.125 2.805 2.295 3.315 ;
-            RECT 2.125 3.145 2.295 3.315 ;
-            RECT 2.125 3.145 2.635 3.315 ;
             RECT 2.465 0.085 2.635 0.255 ;
             RECT 2.465 0.085 2.975 0.255 ;
             RECT 2.465 0.425 2.635 0.595 ;
@@ -213,7 +209,9 @@ MACRO xor2x_1
             RECT 2.465 4.505 2.635 5.015 ;
             RECT 2.465 4.845 2.635 5.015 ;
             RECT 2.805 0.085 2.975 0.255 ;
-            RECT 2.805 0.085 3.315 0.255 ;
+            RECT 2.805 0.085 2.975 0.595 ;
+            RECT 2.805 0.425 2.975 0.595 ;
+            RECT 2.805 0.425 3.315 0.595 ;
             RECT 2.805 0.765 2.975 0.935 ;
             RECT 2.805 0.765 2.975 1.275 ;
             RECT 2.805 1.105 2.975 1.275 ;
@@ -235,10 +233,6 @@ MACRO xor2x_1
             RECT 2.805 3.825 2.975 3.995 ;
             RECT 2.805 3.825 2.975 4.335 ;
             RECT 2.805 4.165 2.975 4.335 ;
-            RECT 2.805 4.845 2.975 5.015 ;
-            RECT 2.805 4.845 3.315 5.015 ;
-            RECT 3.145 0.085 3.315 0.255 ;
-            RECT 3.145 0.085 3.315 0.595 ;
             RECT 3.145 0.425 3.315 0.595 ;
             RECT 3.145 0.425 3.315 0.935 ;
             RECT 3.145 0.765 3.315 0.935 ;
@@ -256,17 +250,16 @@ MACRO xor2x_1
             RECT 3.145 4.505 3.315 5.015 ;
             RECT 3.145 4.845 3.315 5.015 ;
         LAYER met1 ;
-            RECT 0.1 0.44 0.58 0.58 ;
             RECT 0.1 4.86 0.58 5 ;
-            RECT 0.395 0.365 0.625 0.655 ;
-            RECT 0.44 0.44 0.58 0.58 ;
             RECT 0.44 4.86 0.58 5 ;
             RECT 0.44 4.86 0.92 5 ;
+            RECT 0.735 4.105 0.965 4.395 ;
+            RECT 0.78 4.18 0.92 4.32 ;
+            RECT 0.78 4.18 1.26 4.32 ;
             RECT 0.78 4.86 0.92 5 ;
             RECT 0.78 4.86 1.26 5 ;
             RECT 1.075 0.705 1.305 0.995 ;
             RECT 1.075 3.425 1.305 3.715 ;
-            RECT 1.075 4.105 1.305 4.395 ;
             RECT 1.075 4.785 1.305 5.075 ;
             RECT 1.12 0.78 1.26 0.92 ;
             RECT 1.12 0.78 1.26 1.26 ;
@@ -300,40 +293,48 @@ MACRO xor2x_1
             RECT 1.8 4.86 1.94 5 ;
             RECT 1.8 4.86 2.28 5 ;
             RECT 2.095 2.065 2.325 2.355 ;
-            RECT 2.095 2.745 2.325 3.035 ;
             RECT 2.14 1.46 2.28 1.6 ;
             RECT 2.14 1.46 2.62 1.6 ;
             RECT 2.14 2.14 2.28 2.28 ;
-            RECT 2.14 2.14 2.28 2.62 ;
-            RECT 2.14 2.48 2.28 2.62 ;
-            RECT 2.14 2.48 2.28 2.96 ;
-            RECT 2.14 2.82 2.28 2.96 ;
+            RECT 2.14 2.14 2.62 2.28 ;
             RECT 2.14 3.5 2.28 3.64 ;
-            RECT 2.14 3.5 2.62 3.64 ;
+            RECT 2.14 3.5 2.28 3.98 ;
+            RECT 2.14 3.84 2.28 3.98 ;
+            RECT 2.14 3.84 2.62 3.98 ;
             RECT 2.14 4.86 2.28 5 ;
             RECT 2.14 4.86 2.62 5 ;
+            RECT 2.435 3.085 2.665 3.375 ;
             RECT 2.48 1.46 2.62 1.6 ;
             RECT 2.48 1.46 2.96 1.6 ;
-            RECT 2.48 3.5 2.62 3.64 ;
-            RECT 2.48 3.5 2.96 3.64 ;
+            RECT 2.48 2.14 2.62 2.28 ;
+            RECT 2.48 2.14 2.62 2.62 ;
+            RECT 2.48 2.48 2.62 2.62 ;
+            RECT 2.48 2.48 2.62 2.96 ;
+            RECT 2.48 2.82 2.62 2.96 ;
+            RECT 2.48 2.82 2.62 3.3 ;
+            RECT 2.48 3.16 2.62 3.3 ;
+            RECT 2.48 3.84 2.62 3.98 ;
+            RECT 2.48 3.84 2.96 3.98 ;
             RECT 2.48 4.86 2.62 5 ;
             RECT 2.48 4.86 2.96 5 ;
             RECT 2.775 0.705 3.005 0.995 ;
-            RECT 2.775 4.785 3.005 5.075 ;
             RECT 2.82 0.78 2.96 0.92 ;
             RECT 2.82 1.46 2.96 1.6 ;
             RECT 2.82 1.46 3.3 1.6 ;
-            RECT 2.82 3.5 2.96 3.64 ;
-            RECT 2.82 3.5 3.3 3.64 ;
+            RECT 2.82 3.84 2.96 3.98 ;
+            RECT 2.82 3.84 3.3 3.98 ;
             RECT 2.82 4.86 2.96 5 ;
+            RECT 2.82 4.86 3.3 5 ;
             RECT 2.89 0.705 3.23 0.995 ;
             RECT 3.115 1.385 3.345 1.675 ;
-            RECT 3.115 3.425 3.345 3.715 ;
+            RECT 3.115 3.765 3.345 4.055 ;
+            RECT 3.115 4.785 3.345 5.075 ;
             RECT 3.16 1.46 3.3 1.6 ;
-            RECT 3.16 3.5 3.3 3.64 ;
-            RECT 3.16 3.5 3.64 3.64 ;
-            RECT 3.5 3.5 3.64 3.64 ;
-            RECT 3.5 3.5 3.98 3.64 ;
+            RECT 3.16 3.84 3.3 3.98 ;
+            RECT 3.16 3.84 3.64 3.98 ;
+            RECT 3.16 4.86 3.3 5 ;
+            RECT 3.5 3.84 3.64 3.98 ;
+            RECT 3.5 3.84 3.98 3.98 ;
     END
 END xor2x_1
 END LIBRARY

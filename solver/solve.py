@@ -2,6 +2,7 @@
 
 import argparse
 import contextlib
+import importlib.metadata
 import json
 import os
 import sys
@@ -11,7 +12,10 @@ import z3
 from ortools.sat.python import cp_model
 
 MODEL_FORMAT = "switchslice-model-2"
-SOLUTION_FORMAT = "switchslice-solution-1"
+SOLUTION_FORMAT = "switchslice-solution-2"
+
+# the package that each engine comes from, written into every solution as name==version
+PACKAGES = {"cp-sat": "ortools", "z3": "z3-solver"}
 INT64_MIN = -(2**63)
 INT64_MAX = 2**63 - 1
 SEED_MAX = 2**31 - 1
@@ -423,6 +427,11 @@ def positive_integer(text):
     return value
 
 
+def version_of(engine):
+    package = PACKAGES[engine]
+    return f"{package}=={importlib.metadata.version(package)}"
+
+
 def solve_file(model_path, output, engine, work, out, err):
     """Solve one model file; returns the exit code that main() gives for it."""
 
@@ -457,6 +466,7 @@ def solve_file(model_path, output, engine, work, out, err):
         "format": SOLUTION_FORMAT,
         "cell": cell,
         "solver": engine,
+        "version": version_of(engine),
         "stages": records,
         "values": values,
     }

@@ -3,12 +3,16 @@
 use crate::cells::{CellDef, Recipe};
 use crate::geom::Layout;
 use crate::model::{Model, Solution};
-use crate::slice::Outcome;
-use crate::slice;
+use crate::slice::bound::{Router, EDGE};
+use crate::slice::units::{self, crossings_of};
+use crate::slice::{self, Crossing, Emitted, Outcome, SliceSpec, UnitModel};
 use crate::writers::{gds, lef, mag};
-use std::path::{Path, PathBuf};
+use serde::Serialize;
 use std::io::{BufRead, BufReader, Write};
+use std::path::{Path, PathBuf};
 use std::process::{Child, ChildStdin, ChildStdout, Command, Stdio};
+use std::sync::atomic::{AtomicUsize, Ordering};
+use std::sync::Mutex;
 
 /// How to call the solver shim.
 pub struct Solver {
@@ -127,120 +131,257 @@ fn write(path: &Path, text: &str) -> Result<(), String> {
     std::fs::write(path, text).map_err(|e| format!("{}: {e}", path.display()))
 }
 
-/// What one build makes: a library cell, or a test circuit read from a case file.
-struct Job {
-    name: String,
-    circuit: crate::circuit::Circuit,
-    verilog: Option<String>,
-    class: lef::Class,
-    spec: Option<slice::SliceSpec>,
-    draw: Option<fn() -> Layout>,
-}
-
-impl Job {
-    fn of(def: &CellDef) -> Job {
-        let (spec, draw) = match &def.recipe {
-            Recipe::Fixed(draw) => (None, Some(*draw)),
-            Recipe::Solved(spec) => (Some(spec()), None),
-        };
-        Job {
-            name: def.name.to_string(),
-            circuit: (def.circuit)(),
-            verilog: Some((def.verilog)()),
-            class: def.class,
-            spec,
-            draw,
-        }
-    }
-}
-
-/// Lay out one cell in a scratch folder.
-fn make(job: &Job, scratch: &Path, solver: &Solver) -> Result<Layout, String> {
-    let started = std::time::Instant::now();
-    match (&job.spec, job.draw) {
-        (None, Some(draw)) => Ok(draw()),
-        (None, None) => Err("no layout recipe".into()),
-        (Some(spec), _) => {
-            // refuse a bad plan before the solver starts
-            slice::check(spec)?;
-            let mut session = solver.start()?;
-            let searched = slice::search(spec, &mut |model| session.run(model, scratch))?;
-            let record = &searched.record;
-            for stage in &record.stages {
-                println!(
-                    "switchslice: {}: stage {} over {} runs, {} conflicts, work {} of {}",
-                    job.name, stage.name, stage.runs, stage.conflicts, stage.work, stage.limit
-                );
-            }
-            println!(
-                "switchslice: {}: length {} and balance {} over {} placements, solved in {:.1} s",
-                job.name,
-                record.length,
-                record.balance,
-                record.placements.len(),
-                started.elapsed().as_secs_f64()
-            );
-            let model_path = scratch.join("model").join(format!("{}.json", job.name));
-            let solution_path = scratch.join("solution").join(format!("{}.json", job.name));
-            let search_path = scratch.join("search").join(format!("{}.json", job.name));
-            write(&model_path, &searched.emitted.model.to_json())?;
-            write(&solution_path, &json(&searched.solution)?)?;
-            write(&search_path, &json(record)?)?;
-            slice::decode(&searched.emitted, &searched.solution)
-        }
-    }
-}
-
 fn json<T: serde::Serialize>(value: &T) -> Result<String, String> {
     let mut text = serde_json::to_string_pretty(value).map_err(|e| e.to_string())?;
     text.push('\n');
     Ok(text)
 }
 
+/// How a cell's layout is made.
+enum Plan {
+    /// Drawn by the template alone.
+    Drawn(fn() -> Layout),
+    /// Every finger placed by the module, each unit routed by its own model.
+    Units(SliceSpec),
+    /// Fingers left free, found by the placement search over whole-cell models.
+    Search(SliceSpec),
+}
+
+/// What one build makes: a library cell, or a test circuit read from a case file.
+pub struct Job {
+    name: String,
+    circuit: crate::circuit::Circuit,
+    verilog: Option<String>,
+    class: lef::Class,
+    plan: Plan,
+}
+
+impl Job {
+    pub fn of(def: &CellDef) -> Job {
+        let plan = match &def.recipe {
+            Recipe::Fixed(draw) => Plan::Drawn(*draw),
+            Recipe::Solved(spec) => Plan::Units(spec()),
+        };
+        Job {
+            name: def.name.to_string(),
+            circuit: (def.circuit)(),
+            verilog: Some((def.verilog)()),
+            class: def.class,
+            plan,
+        }
+    }
+
+    /// A test circuit read from a case file; it has no Verilog model. `units` asks for a height
+    /// other than the case file's. A case whose hints place every finger is routed unit by unit,
+    /// and any other is searched.
+    pub fn of_case(path: &Path, units: Option<i64>) -> Result<Job, String> {
+        let mut spec = slice::read_case(path)?;
+        spec.units = units.unwrap_or(spec.units);
+        let placed = spec.circuit.devices.iter().all(|d| {
+            spec.hints.iter().any(|h| h.device == d.name && h.source_left.is_some())
+        });
+        Ok(Job {
+            name: spec.circuit.name.clone(),
+            circuit: spec.circuit.clone(),
+            verilog: None,
+            class: lef::Class::Core,
+            plan: if placed { Plan::Units(spec) } else { Plan::Search(spec) },
+        })
+    }
+
+    pub fn name(&self) -> &str {
+        &self.name
+    }
+}
+
+/// One stage of a unit model as solved.
+#[derive(Clone, Debug, Serialize)]
+pub struct StageFigure {
+    pub name: String,
+    pub status: String,
+    pub objective: i64,
+    pub conflicts: i64,
+    pub work: i64,
+    pub limit: i64,
+}
+
+/// Figures of one unit model; wall times are printed, never written, so views repeat.
+#[derive(Clone, Debug, Serialize)]
+pub struct UnitFigures {
+    pub model: String,
+    pub unit: i64,
+    pub fingers: usize,
+    pub nets: usize,
+    pub variables: usize,
+    pub constraints: usize,
+    pub root_bound: i64,
+    pub stages: Vec<StageFigure>,
+}
+
+#[derive(Clone, Debug, Serialize)]
+struct CrossingFigure {
+    net: String,
+    edge: i64,
+    track: i64,
+    layer: &'static str,
+    #[serde(skip_serializing_if = "Option::is_none")]
+    from: Option<i64>,
+}
+
+fn crossing_figures(list: &[Crossing]) -> Vec<CrossingFigure> {
+    list.iter()
+        .map(|x| CrossingFigure {
+            net: x.net.clone(),
+            edge: x.edge,
+            track: x.track,
+            layer: if x.plane == slice::Plane::Li { "li1" } else { "met1" },
+            from: x.from,
+        })
+        .collect()
+}
+
+/// The record view of a cell routed unit by unit.
+#[derive(Clone, Debug, Serialize)]
+struct CellRecord {
+    cell: String,
+    units: i64,
+    length: i64,
+    balance: i64,
+    crossings: Vec<CrossingFigure>,
+    unit_models: Vec<UnitFigures>,
+}
+
+/// A unit model ready to solve.
+struct Task {
+    job: usize,
+    unit: UnitModel,
+    emitted: Emitted,
+    bound: i64,
+    /// Benchmark work of its stages, which orders the queue.
+    weight: i64,
+}
+
+/// What solving a unit model gave.
+struct Solved {
+    solution: Solution,
+    figures: UnitFigures,
+}
+
+/// The unit models of a cell, each emitted with its root bound.
+fn unit_tasks(job: usize, spec: &SliceSpec) -> Result<Vec<Task>, String> {
+    let mut out = Vec::new();
+    for unit in units::split(spec)? {
+        let emitted = slice::emit_unit(&unit)?;
+        let nets = emitted.nets.clone();
+        let placed: Vec<_> = units::placement(&unit.spec)?;
+        let refs: Vec<_> = placed.iter().map(|(d, p)| (d, *p)).collect();
+        let bound = Router::with_ends(&unit.spec, &nets, &unit.ends).detail(&refs).total;
+        let weight = unit.spec.work.iter().map(|(_, n)| n).sum();
+        out.push(Task { job, unit, emitted, bound, weight });
+    }
+    Ok(out)
+}
+
+/// Solve one unit model in its own scratch folder.
+fn solve_unit(task: &Task, session: &mut Session, out: &Path) -> Result<Solved, String> {
+    let name = task.unit.name();
+    let scratch = out.join(format!(".scratch-{name}-{}", std::process::id()));
+    for dir in ["model", "solution"] {
+        std::fs::create_dir_all(scratch.join(dir)).map_err(|e| format!("{}: {e}", scratch.display()))?;
+    }
+    let started = std::time::Instant::now();
+    let result = session.run(&task.emitted.model, &scratch);
+    let _ = std::fs::remove_dir_all(&scratch);
+    let place = format!("{}: unit {}", task.unit.cell, task.unit.unit);
+    let solution = match result.map_err(|e| format!("{place}: {e}"))? {
+        Outcome::Solved(sol) => sol,
+        Outcome::Infeasible { stage, conflicts, work } => {
+            return Err(format!("{place}: stage {stage} ended INFEASIBLE after {conflicts} conflicts, work {work}"))
+        }
+    };
+    let length = solution.stages[0].objective;
+    if length < task.bound {
+        return Err(format!("{place}: routed at length {length} under its bound {}; the bound is wrong", task.bound));
+    }
+    let spec = &task.unit.spec;
+    let mut stages = Vec::new();
+    for st in &solution.stages {
+        stages.push(StageFigure {
+            name: st.name.clone(),
+            status: st.status.clone(),
+            objective: st.objective,
+            conflicts: st.conflicts,
+            work: st.work,
+            limit: spec.limit(&st.name)?,
+        });
+    }
+    let figures = UnitFigures {
+        model: name,
+        unit: task.unit.unit,
+        fingers: spec.circuit.devices.len(),
+        nets: task.emitted.nets.len(),
+        variables: task.emitted.model.len(),
+        constraints: task.emitted.model.constraint_count(),
+        root_bound: task.bound,
+        stages,
+    };
+    println!(
+        "switchslice: {place}: {} fingers, {} nets, {} variables, {} constraints, root bound {}",
+        figures.fingers, figures.nets, figures.variables, figures.constraints, figures.root_bound
+    );
+    for st in &figures.stages {
+        println!(
+            "switchslice: {place}: stage {} {} {} in {} conflicts, work {} of {}",
+            st.name, st.status, st.objective, st.conflicts, st.work, st.limit
+        );
+    }
+    println!("switchslice: {place}: solved in {:.1} s", started.elapsed().as_secs_f64());
+    Ok(Solved { solution, figures })
+}
+
+/// Lay out a searched cell in its scratch folder, with its model, solution and search record.
+fn searched(job: &Job, spec: &SliceSpec, scratch: &Path, solver: &Solver) -> Result<(Layout, Vec<(String, String)>), String> {
+    let started = std::time::Instant::now();
+    slice::check(spec)?;
+    for dir in ["model", "solution"] {
+        std::fs::create_dir_all(scratch.join(dir)).map_err(|e| format!("{}: {e}", scratch.display()))?;
+    }
+    let mut session = solver.start()?;
+    let found = slice::search(spec, &mut |model| session.run(model, scratch))?;
+    let record = &found.record;
+    for stage in &record.stages {
+        println!(
+            "switchslice: {}: stage {} over {} runs, {} conflicts, work {} of {}",
+            job.name, stage.name, stage.runs, stage.conflicts, stage.work, stage.limit
+        );
+    }
+    println!(
+        "switchslice: {}: length {} and balance {} over {} placements, solved in {:.1} s",
+        job.name,
+        record.length,
+        record.balance,
+        record.placements.len(),
+        started.elapsed().as_secs_f64()
+    );
+    let views = vec![
+        (format!("model/{}.json", job.name), found.emitted.model.to_json()),
+        (format!("solution/{}.json", job.name), json(&found.solution)?),
+        (format!("search/{}.json", job.name), json(record)?),
+    ];
+    Ok((slice::decode(&found.emitted, &found.solution)?, views))
+}
+
 /// The circuit and plan of a placed and routed cell.
-pub fn spec_of(def: &CellDef) -> Result<slice::SliceSpec, String> {
+pub fn spec_of(def: &CellDef) -> Result<SliceSpec, String> {
     match &def.recipe {
         Recipe::Fixed(_) => Err(format!("{} is drawn by the template and has no model", def.name)),
         Recipe::Solved(spec) => Ok(spec()),
     }
 }
 
-const VIEWS: [(&str, &str); 8] = [
-    ("gds", "gds"),
-    ("mag", "mag"),
-    ("lef", "lef"),
-    ("spice", "spice"),
-    ("verilog", "v"),
-    ("model", "json"),
-    ("solution", "json"),
-    ("search", "json"),
-];
-
-/// Build every view of a cell into `out`.
-pub fn build_cell(def: &CellDef, out: &Path, solver: &Solver) -> Result<(), String> {
-    build(&Job::of(def), out, solver)
-}
-
-/// Build the views of a test circuit read from a case file; it has no Verilog model.
-/// `units` asks for a height other than the case file's.
-pub fn build_case(path: &Path, out: &Path, solver: &Solver, units: Option<i64>) -> Result<String, String> {
-    let mut spec = slice::read_case(path)?;
-    spec.units = units.unwrap_or(spec.units);
-    let job = Job {
-        name: spec.circuit.name.clone(),
-        circuit: spec.circuit.clone(),
-        verilog: None,
-        class: lef::Class::Core,
-        spec: Some(spec),
-        draw: None,
-    };
-    build(&job, out, solver)?;
-    Ok(job.name)
-}
-
-/// Views are written to a scratch folder first and moved into place only when all of them are made,
-/// so a failure leaves no half-written cell.
-fn build(job: &Job, out: &Path, solver: &Solver) -> Result<(), String> {
+/// Write every view of a cell through a scratch folder, moving them into place only when all of
+/// them are made, so a failure leaves no half-written cell.
+fn write_views(job: &Job, out: &Path, make: impl FnOnce(&Path) -> Result<(Layout, Vec<(String, String)>), String>) -> Result<(), String> {
     let scratch = out.join(format!(".scratch-{}-{}", job.name, std::process::id()));
 
     // drop scratch folders that an interrupted build of this cell left behind
@@ -252,30 +393,33 @@ fn build(job: &Job, out: &Path, solver: &Solver) -> Result<(), String> {
             }
         }
     }
-    for (dir, _) in VIEWS {
-        std::fs::create_dir_all(scratch.join(dir)).map_err(|e| format!("{}: {e}", scratch.display()))?;
-    }
     let result = (|| -> Result<(), String> {
+        std::fs::create_dir_all(&scratch).map_err(|e| format!("{}: {e}", scratch.display()))?;
         let name = &job.name;
-        let layout = make(job, &scratch, solver)?;
-        gds::write(&layout, &scratch.join("gds").join(format!("{name}.gds")))?;
-        write(&scratch.join("mag").join(format!("{name}.mag")), &mag::write(&layout))?;
-        write(
-            &scratch.join("lef").join(format!("{name}.lef")),
-            &lef::write(&layout, &job.circuit.ports, job.class)?,
-        )?;
-        write(&scratch.join("spice").join(format!("{name}.spice")), &job.circuit.spice())?;
+        let (layout, extra) = make(&scratch)?;
+        let mut views: Vec<(String, Option<String>)> = vec![
+            (format!("gds/{name}.gds"), None),
+            (format!("mag/{name}.mag"), Some(mag::write(&layout))),
+            (format!("lef/{name}.lef"), Some(lef::write(&layout, &job.circuit.ports, job.class)?)),
+            (format!("spice/{name}.spice"), Some(job.circuit.spice())),
+        ];
         if let Some(verilog) = &job.verilog {
-            write(&scratch.join("verilog").join(format!("{name}.v")), verilog)?;
+            views.push((format!("verilog/{name}.v"), Some(verilog.clone())));
         }
-        for (dir, ext) in VIEWS {
-            let from = scratch.join(dir).join(format!("{name}.{ext}"));
-            if !from.exists() {
-                continue;
+        views.extend(extra.into_iter().map(|(p, t)| (p, Some(t))));
+        let staged = scratch.join("views");
+        for (path, text) in &views {
+            let to = staged.join(path);
+            std::fs::create_dir_all(to.parent().unwrap()).map_err(|e| format!("{}: {e}", to.display()))?;
+            match text {
+                Some(text) => write(&to, text)?,
+                None => gds::write(&layout, &to)?,
             }
-            let to_dir = out.join(dir);
-            std::fs::create_dir_all(&to_dir).map_err(|e| format!("{}: {e}", to_dir.display()))?;
-            std::fs::rename(&from, to_dir.join(format!("{name}.{ext}"))).map_err(|e| format!("{}: {e}", from.display()))?;
+        }
+        for (path, _) in &views {
+            let to = out.join(path);
+            std::fs::create_dir_all(to.parent().unwrap()).map_err(|e| format!("{}: {e}", to.display()))?;
+            std::fs::rename(staged.join(path), &to).map_err(|e| format!("{}: {e}", to.display()))?;
         }
         Ok(())
     })();
@@ -283,29 +427,276 @@ fn build(job: &Job, out: &Path, solver: &Solver) -> Result<(), String> {
     result.map_err(|e| if e.starts_with(&format!("{}: ", job.name)) { e } else { format!("{}: {e}", job.name) })
 }
 
-/// Build every cell, `jobs` at a time, each with one solver thread and its own scratch folder.
-/// Every failure is reported, and the first one ends the command with an error.
-pub fn build_cells(defs: &'static [CellDef], out: &Path, solver: &Solver, jobs: usize) -> Result<(), String> {
-    let next = std::sync::atomic::AtomicUsize::new(0);
-    let failures = std::sync::Mutex::new(Vec::new());
+/// Work of every unit model, against the committed total of the library: past twice that total
+/// the build fails, naming the largest models.
+pub fn check_total(spent: &[(String, i64)], committed: i64) -> Result<(), String> {
+    let total: i64 = spent.iter().map(|(_, w)| w).sum();
+    if total <= 2 * committed {
+        return Ok(());
+    }
+    let mut largest = spent.to_vec();
+    largest.sort_by(|a, b| b.1.cmp(&a.1).then(a.0.cmp(&b.0)));
+    let names: Vec<String> = largest.iter().take(3).map(|(n, w)| format!("{n} ({w})")).collect();
+    Err(format!(
+        "the unit models spent {total} thousandths of work, over twice the committed total of {committed}; largest: {}",
+        names.join(", ")
+    ))
+}
+
+/// Build cells: every unit model of every cell is solved in one queue, `jobs` at a time, each with
+/// one solver thread and its own scratch folder; then each cell's views are written. Every failure
+/// is reported, and any failure ends the command with an error. `committed` is the total work
+/// against which the models' work is checked.
+pub fn build_jobs(jobs: &[Job], out: &Path, solver: &Solver, workers: usize, committed: Option<i64>) -> Result<(), String> {
+    std::fs::create_dir_all(out).map_err(|e| format!("{}: {e}", out.display()))?;
+    let mut failures: Vec<String> = Vec::new();
+    let mut broken = vec![false; jobs.len()];
+
+    // emit every unit model, the largest first in the queue
+    let mut tasks: Vec<Task> = Vec::new();
+    for (i, job) in jobs.iter().enumerate() {
+        if let Plan::Units(spec) = &job.plan {
+            match unit_tasks(i, spec) {
+                Ok(t) => tasks.extend(t),
+                Err(e) => {
+                    failures.push(if e.starts_with(&format!("{}: ", job.name)) { e } else { format!("{}: {e}", job.name) });
+                    broken[i] = true;
+                }
+            }
+        }
+    }
+    tasks.sort_by(|a, b| b.weight.cmp(&a.weight).then(a.unit.name().cmp(&b.unit.name())));
+
+    // solve them, with searched cells in the same queue
+    let searches: Vec<usize> = (0..jobs.len()).filter(|&i| matches!(jobs[i].plan, Plan::Search(_))).collect();
+    let solved: Vec<Mutex<Option<Result<Solved, String>>>> = tasks.iter().map(|_| Mutex::new(None)).collect();
+    let search_done: Vec<Mutex<Option<Result<(), String>>>> = searches.iter().map(|_| Mutex::new(None)).collect();
+    let next = AtomicUsize::new(0);
+    let count = tasks.len() + searches.len();
     std::thread::scope(|scope| {
-        for _ in 0..jobs.min(defs.len()).max(1) {
-            scope.spawn(|| loop {
-                let i = next.fetch_add(1, std::sync::atomic::Ordering::SeqCst);
-                let Some(def) = defs.get(i) else { break };
-                match build_cell(def, out, solver) {
-                    Ok(()) => println!("switchslice: {}: views written to {}", def.name, out.display()),
-                    Err(e) => {
-                        eprintln!("switchslice: {e}");
-                        failures.lock().unwrap().push(e);
+        for _ in 0..workers.min(count).max(1) {
+            scope.spawn(|| {
+                let mut session: Option<Session> = None;
+                loop {
+                    let i = next.fetch_add(1, Ordering::SeqCst);
+                    if i >= count {
+                        break;
                     }
+                    if i < searches.len() {
+                        let job = &jobs[searches[i]];
+                        let Plan::Search(spec) = &job.plan else { unreachable!() };
+                        let result = write_views(job, out, |scratch| searched(job, spec, scratch, solver));
+                        *search_done[i].lock().unwrap() = Some(result);
+                        continue;
+                    }
+                    let t = &tasks[i - searches.len()];
+                    if session.is_none() {
+                        match solver.start() {
+                            Ok(s) => session = Some(s),
+                            Err(e) => {
+                                *solved[i - searches.len()].lock().unwrap() = Some(Err(format!("{}: unit {}: {e}", t.unit.cell, t.unit.unit)));
+                                continue;
+                            }
+                        }
+                    }
+                    let result = solve_unit(t, session.as_mut().unwrap(), out);
+                    if result.is_err() {
+                        // a shim that failed may be in any state, so the next model gets a new one
+                        session = None;
+                    }
+                    *solved[i - searches.len()].lock().unwrap() = Some(result);
                 }
             });
         }
     });
-    let failures = failures.into_inner().unwrap();
+    for (k, &i) in searches.iter().enumerate() {
+        match search_done[k].lock().unwrap().take().expect("every search ran") {
+            Ok(()) => println!("switchslice: {}: views written to {}", jobs[i].name, out.display()),
+            Err(e) => failures.push(e),
+        }
+    }
+
+    // join each cell's units and write its views
+    let mut results: Vec<Option<Result<Solved, String>>> = solved.into_iter().map(|m| m.into_inner().unwrap()).collect();
+    let mut spent: Vec<(String, i64)> = Vec::new();
+    for (i, job) in jobs.iter().enumerate() {
+        if broken[i] || matches!(job.plan, Plan::Search(_)) {
+            continue;
+        }
+        let written = match &job.plan {
+            Plan::Drawn(draw) => write_views(job, out, |_| Ok((draw(), Vec::new()))),
+            Plan::Units(spec) => {
+                let mut parts: Vec<(Emitted, Solution)> = Vec::new();
+                let mut figures: Vec<UnitFigures> = Vec::new();
+                let mut failed = false;
+                let mut mine: Vec<(i64, usize)> =
+                    (0..tasks.len()).filter(|&t| tasks[t].job == i).map(|t| (tasks[t].unit.unit, t)).collect();
+                mine.sort();
+                for (_, t) in mine {
+                    match results[t].take().expect("every model ran") {
+                        Ok(s) => {
+                            spent.push((s.figures.model.clone(), s.figures.stages.iter().map(|st| st.work).sum()));
+                            parts.push((tasks[t].emitted.clone(), s.solution));
+                            figures.push(s.figures);
+                        }
+                        Err(e) => {
+                            failures.push(e);
+                            failed = true;
+                        }
+                    }
+                }
+                if failed {
+                    continue;
+                }
+                let length = figures.iter().map(|f| f.stages[0].objective).sum::<i64>() + EDGE * spec.crossings.len() as i64;
+                let balance = figures.iter().flat_map(|f| f.stages.iter().skip(1)).map(|st| st.objective).sum();
+                println!(
+                    "switchslice: {}: length {length} and balance {balance} from {} unit models and {} crossings",
+                    job.name,
+                    figures.len(),
+                    spec.crossings.len()
+                );
+                let record = CellRecord {
+                    cell: job.name.clone(),
+                    units: spec.units,
+                    length,
+                    balance,
+                    crossings: crossing_figures(&spec.crossings),
+                    unit_models: figures,
+                };
+                write_views(job, out, |_| {
+                    let layout = slice::decode_units(spec, &parts)?;
+                    let mut views = vec![(format!("record/{}.json", job.name), json(&record)?)];
+                    for (e, sol) in &parts {
+                        views.push((format!("model/{}.json", e.model.cell), e.model.to_json()));
+                        views.push((format!("solution/{}.json", e.model.cell), json(sol)?));
+                    }
+                    Ok((layout, views))
+                })
+            }
+            Plan::Search(_) => unreachable!(),
+        };
+        match written {
+            Ok(()) => println!("switchslice: {}: views written to {}", job.name, out.display()),
+            Err(e) => failures.push(e),
+        }
+    }
+    for f in &failures {
+        eprintln!("switchslice: {f}");
+    }
+    let total: i64 = spent.iter().map(|(_, w)| w).sum();
+    println!("switchslice: {} unit models spent {total} thousandths of work", spent.len());
+    if let Some(committed) = committed {
+        check_total(&spent, committed)?;
+    }
     match failures.len() {
         0 => Ok(()),
-        n => Err(format!("{n} of {} cells failed", defs.len())),
+        1 => Err(failures.remove(0)),
+        n => Err(format!("{n} builds failed")),
     }
+}
+
+/// Build one library cell.
+pub fn build_cell(def: &CellDef, out: &Path, solver: &Solver) -> Result<(), String> {
+    build_jobs(&[Job::of(def)], out, solver, 1, None)
+}
+
+/// Build every library cell, checking the work against the library's committed total.
+pub fn build_cells(defs: &'static [CellDef], out: &Path, solver: &Solver, workers: usize, committed: i64) -> Result<(), String> {
+    let jobs: Vec<Job> = defs.iter().map(Job::of).collect();
+    build_jobs(&jobs, out, solver, workers, Some(committed))
+}
+
+/// The whole-cell length stage of a cell with its module's placement and the crossings free, beside
+/// the cell's unit models: the gap between the two totals, and the crossings of the whole-cell
+/// optimum.
+#[derive(Clone, Debug, Serialize)]
+pub struct Gap {
+    pub cell: String,
+    pub units: i64,
+    pub whole_length: i64,
+    pub whole_conflicts: i64,
+    pub whole_work: i64,
+    pub whole_variables: usize,
+    pub whole_constraints: usize,
+    whole_crossings: Vec<CrossingFigure>,
+    plan_crossings: Vec<CrossingFigure>,
+    pub unit_length: i64,
+    pub gap: i64,
+}
+
+/// A cell's plan as one whole-cell model with the crossings free, under the benchmark work of
+/// `whole/length`.
+pub fn whole_spec(spec: &SliceSpec) -> Result<SliceSpec, String> {
+    let work = spec
+        .work
+        .iter()
+        .find(|(k, _)| k == "whole/length")
+        .map(|(_, n)| *n)
+        .ok_or_else(|| format!("{}: no benchmark work for stage whole/length", spec.circuit.name))?;
+    let mut whole = spec.clone();
+    whole.work = vec![("length".into(), work), ("balance".into(), 1)];
+    whole.crossings.clear();
+    Ok(whole)
+}
+
+pub fn gap(job: &Job, out: &Path, solver: &Solver) -> Result<Gap, String> {
+    let Plan::Units(spec) = &job.plan else {
+        return Err(format!("{}: the gap needs a cell whose module places every finger", job.name));
+    };
+    let name = &job.name;
+    let whole_work = whole_spec(spec)?.work[0].1;
+    let mut emitted = slice::emit(&whole_spec(spec)?)?;
+    emitted.model.keep_through("length");
+
+    // the whole cell, then its units
+    let scratch = out.join(format!(".scratch-gap-{name}-{}", std::process::id()));
+    for dir in ["model", "solution"] {
+        std::fs::create_dir_all(scratch.join(dir)).map_err(|e| format!("{}: {e}", scratch.display()))?;
+    }
+    let mut session = solver.start()?;
+    let started = std::time::Instant::now();
+    let result = session.run(&emitted.model, &scratch);
+    let _ = std::fs::remove_dir_all(&scratch);
+    let sol = match result.map_err(|e| format!("{name}: whole cell: {e}"))? {
+        Outcome::Solved(sol) => sol,
+        Outcome::Infeasible { stage, .. } => return Err(format!("{name}: whole cell: stage {stage} ended INFEASIBLE")),
+    };
+    let st = &sol.stages[0];
+    println!(
+        "switchslice: {name}: whole cell: stage length {} {} in {} conflicts, work {} of {}, {:.1} s",
+        st.status,
+        st.objective,
+        st.conflicts,
+        st.work,
+        4 * whole_work.max(slice::WORK_FLOOR),
+        started.elapsed().as_secs_f64()
+    );
+    let found = crossings_of(&emitted, &sol);
+    for x in &found {
+        println!("switchslice: {name}: whole cell crosses {} on {} track {} of edge {}", x.net, x.plane.name(), x.track, x.edge);
+    }
+    let mut unit_length = EDGE * spec.crossings.len() as i64;
+    for t in unit_tasks(0, spec)? {
+        let s = solve_unit(&t, &mut session, out)?;
+        unit_length += s.figures.stages[0].objective;
+    }
+    let gap = Gap {
+        cell: name.clone(),
+        units: spec.units,
+        whole_length: st.objective,
+        whole_conflicts: st.conflicts,
+        whole_work: st.work,
+        whole_variables: emitted.model.len(),
+        whole_constraints: emitted.model.constraint_count(),
+        whole_crossings: crossing_figures(&found),
+        plan_crossings: crossing_figures(&spec.crossings),
+        unit_length,
+        gap: unit_length - st.objective,
+    };
+    println!("switchslice: {name}: unit models {unit_length} against the whole cell's {}, gap {}", st.objective, gap.gap);
+    let path = out.join("gap").join(format!("{name}.json"));
+    std::fs::create_dir_all(path.parent().unwrap()).map_err(|e| format!("{}: {e}", path.display()))?;
+    write(&path, &json(&gap)?)?;
+    Ok(gap)
 }

@@ -2,14 +2,16 @@
 
 use std::path::PathBuf;
 use std::process::ExitCode;
-use switchslice::build::{build_cell, Solver};
+use switchslice::build::{build_cell, build_jobs, Job, Solver};
 use switchslice::cells;
 
 const USAGE: &str = "usage: switchslice cell NAME [--out DIR] [--solver cp-sat|z3]
        switchslice cells [--out DIR] [--jobs N]
        switchslice case FILE [--out DIR] [--units K] [--solver cp-sat|z3]
-       switchslice model NAME [--units K]
-       switchslice model --case FILE [--units K]
+       switchslice cases FILE... [--out DIR] [--jobs N] [--total-work N]
+       switchslice gap NAME|--case FILE [--out DIR]
+       switchslice model NAME [--units K] [--unit U]
+       switchslice model --case FILE [--units K] [--unit U]
        switchslice check-lef [--out DIR]
        switchslice list";
 
@@ -19,6 +21,8 @@ fn run(args: &[String]) -> Result<(), String> {
     let mut jobs: usize = 1;
     let mut case: Option<PathBuf> = None;
     let mut units: Option<i64> = None;
+    let mut unit: Option<i64> = None;
+    let mut total: Option<i64> = None;
     let mut words = Vec::new();
     let mut i = 0;
     while i < args.len() {
@@ -49,36 +53,54 @@ fn run(args: &[String]) -> Result<(), String> {
                 units = Some(text.parse().ok().filter(|&n| n >= 1).ok_or(format!("--units {text:?} is not a positive count"))?);
                 i += 1;
             }
+            "--unit" => {
+                let text = args.get(i + 1).ok_or("--unit needs a unit number")?;
+                unit = Some(text.parse().ok().filter(|&n| n >= 0).ok_or(format!("--unit {text:?} is not a unit number"))?);
+                i += 1;
+            }
+            "--total-work" => {
+                let text = args.get(i + 1).ok_or("--total-work needs a count")?;
+                total = Some(text.parse().ok().filter(|&n| n >= 1).ok_or(format!("--total-work {text:?} is not a positive count"))?);
+                i += 1;
+            }
             word if word.starts_with("--") => return Err(format!("unknown option {word}\n{USAGE}")),
             word => words.push(word.to_string()),
         }
         i += 1;
     }
-    match words.iter().map(String::as_str).collect::<Vec<_>>().as_slice() {
+    let words: Vec<&str> = words.iter().map(String::as_str).collect();
+    match words.as_slice() {
         ["cell", name] => {
             let def = cells::find(name)?;
-            build_cell(def, &out, &solver)?;
-            println!("switchslice: {name}: views written to {}", out.display());
-            Ok(())
+            build_cell(def, &out, &solver)
         }
-        ["cells"] => switchslice::build::build_cells(cells::CELLS, &out, &solver, jobs),
+        ["cells"] => switchslice::build::build_cells(cells::CELLS, &out, &solver, jobs, cells::LIBRARY_WORK),
         ["model", name] if case.is_none() => {
             let def = cells::find(name)?;
             let mut spec = switchslice::build::spec_of(def)?;
             spec.units = units.unwrap_or(spec.units);
-            print!("{}", switchslice::slice::emit(&spec)?.model.to_json());
-            Ok(())
+            print_model(&spec, unit)
         }
         ["case", file] => {
-            let name = switchslice::build::build_case(std::path::Path::new(file), &out, &solver, units)?;
-            println!("switchslice: {name}: views written to {}", out.display());
-            Ok(())
+            let job = Job::of_case(std::path::Path::new(file), units)?;
+            build_jobs(&[job], &out, &solver, 1, None)
+        }
+        ["cases", files @ ..] if !files.is_empty() => {
+            let list: Result<Vec<Job>, String> = files.iter().map(|f| Job::of_case(std::path::Path::new(f), None)).collect();
+            build_jobs(&list?, &out, &solver, jobs, total)
+        }
+        ["gap", name] if case.is_none() => {
+            let job = Job::of(cells::find(name)?);
+            switchslice::build::gap(&job, &out, &solver).map(|_| ())
+        }
+        ["gap"] if case.is_some() => {
+            let job = Job::of_case(case.as_ref().unwrap(), None)?;
+            switchslice::build::gap(&job, &out, &solver).map(|_| ())
         }
         ["model"] if case.is_some() => {
             let mut spec = switchslice::slice::read_case(case.as_ref().unwrap())?;
             spec.units = units.unwrap_or(spec.units);
-            print!("{}", switchslice::slice::emit(&spec)?.model.to_json());
-            Ok(())
+            print_model(&spec, unit)
         }
         ["check-lef"] => {
             let names: Vec<&str> = cells::CELLS.iter().map(|c| c.name).collect();
@@ -92,6 +114,23 @@ fn run(args: &[String]) -> Result<(), String> {
         }
         _ => Err(USAGE.to_string()),
     }
+}
+
+/// Print one unit's model, or with no unit the whole-cell model of the plan.
+fn print_model(spec: &switchslice::slice::SliceSpec, unit: Option<i64>) -> Result<(), String> {
+    let model = match unit {
+        Some(u) => {
+            let units = switchslice::slice::units::split(spec)?;
+            let one = units.iter().find(|m| m.unit == u).ok_or(format!("{} has no unit {u}", spec.circuit.name))?;
+            switchslice::slice::emit_unit(one)?.model
+        }
+        None if spec.work.iter().any(|(k, _)| k == "whole/length") => {
+            switchslice::slice::emit(&switchslice::build::whole_spec(spec)?)?.model
+        }
+        None => switchslice::slice::emit(spec)?.model,
+    };
+    print!("{}", model.to_json());
+    Ok(())
 }
 
 fn main() -> ExitCode {

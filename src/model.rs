@@ -217,16 +217,46 @@ pub struct Solution {
     pub format: String,
     pub cell: String,
     pub solver: String,
+    /// The solver package and version that made the solution, as `solver/requirements.txt` pins it.
+    pub version: String,
     pub stages: Vec<StageResult>,
     pub values: Vec<i64>,
 }
 
+pub const SOLUTION_FORMAT: &str = "switchslice-solution-2";
+
+/// The pinned package of each solver, as `ortools==9.15.6755`.
+pub fn pinned_version(solver: &str) -> Result<String, String> {
+    pinned_in(include_str!("../solver/requirements.txt"), solver)
+}
+
+fn pinned_in(requirements: &str, solver: &str) -> Result<String, String> {
+    let package = match solver {
+        "cp-sat" => "ortools",
+        "z3" => "z3-solver",
+        _ => return Err(format!("solver {solver:?} is not cp-sat or z3")),
+    };
+    requirements
+        .lines()
+        .map(str::trim)
+        .find(|l| l.split("==").next() == Some(package))
+        .map(str::to_string)
+        .ok_or_else(|| format!("solver/requirements.txt pins no {package}"))
+}
+
 impl Solution {
-    /// Read a solution and check that it answers this model.
+    /// Read a solution and check that it answers this model and was made by the pinned solver.
     pub fn parse(text: &str, model: &Model) -> Result<Solution, String> {
         let s: Solution = serde_json::from_str(text).map_err(|e| format!("solution of {}: {e}", model.cell))?;
-        if s.format != "switchslice-solution-1" {
+        if s.format != SOLUTION_FORMAT {
             return Err(format!("solution of {}: format {:?}", model.cell, s.format));
+        }
+        let pinned = pinned_version(&s.solver)?;
+        if s.version != pinned {
+            return Err(format!(
+                "solution of {} was made by {}, not the pinned {pinned}; a new solver is a design change that re-commits the views",
+                model.cell, s.version
+            ));
         }
         if s.cell != model.cell {
             return Err(format!("solution names cell {}, not {}", s.cell, model.cell));
@@ -282,9 +312,39 @@ mod tests {
         let mut m = Model::new("probe", 1);
         m.boolean("a".into());
         m.stage("length", vec![], 4, Search::Lp);
-        let text = r#"{"format":"switchslice-solution-1","cell":"probe","solver":"cp-sat","stages":[{"name":"length","status":"OPTIMAL","objective":0,"conflicts":0,"work":0}],"values":[]}"#;
-        assert!(Solution::parse(text, &m).unwrap_err().contains("0 values for 1"));
+        let text = r#"{"format":"switchslice-solution-2","cell":"probe","solver":"cp-sat","version":"PIN","stages":[{"name":"length","status":"OPTIMAL","objective":0,"conflicts":0,"work":0}],"values":[]}"#
+            .replace("PIN", &pinned_version("cp-sat").unwrap());
+        assert!(Solution::parse(&text, &m).unwrap_err().contains("0 values for 1"));
         let wrong = text.replace("\"probe\"", "\"other\"");
         assert!(Solution::parse(&wrong, &m).is_err());
+    }
+
+    #[test]
+    fn refuses_a_solution_of_another_solver_version() {
+        println!("test: a solution made by an unpinned solver version is refused");
+        let mut m = Model::new("probe", 1);
+        m.boolean("a".into());
+        m.stage("length", vec![], 4, Search::Lp);
+        let pinned = pinned_version("cp-sat").unwrap();
+        let text = format!(
+            r#"{{"format":"switchslice-solution-2","cell":"probe","solver":"cp-sat","version":"{pinned}","stages":[{{"name":"length","status":"OPTIMAL","objective":0,"conflicts":0,"work":0}}],"values":[1]}}"#
+        );
+        assert!(Solution::parse(&text, &m).is_ok());
+        let other = text.replace(&pinned, "ortools==9.14.6206");
+        let error = Solution::parse(&other, &m).unwrap_err();
+        assert!(error.contains("ortools==9.14.6206") && error.contains(&pinned), "{error}");
+        let none = text.replace(&format!(r#""version":"{pinned}","#), "");
+        assert!(Solution::parse(&none, &m).is_err());
+        let old = text.replace("switchslice-solution-2", "switchslice-solution-1");
+        assert!(Solution::parse(&old, &m).is_err());
+    }
+
+    #[test]
+    fn reads_the_pins() {
+        let pins = "ortools==9.15.6755\nz3-solver==4.15.4.0\npytest==9.2.0\n";
+        assert_eq!(pinned_in(pins, "cp-sat").unwrap(), "ortools==9.15.6755");
+        assert_eq!(pinned_in(pins, "z3").unwrap(), "z3-solver==4.15.4.0");
+        assert!(pinned_in("pytest==9.2.0\n", "cp-sat").is_err());
+        assert!(pinned_in(pins, "nokit").is_err());
     }
 }

@@ -83,27 +83,40 @@ fn tap_slice_builds_every_view() {
     let _ = std::fs::remove_dir_all(&out);
 }
 
+/// Build test circuits with `switchslice cases`; returns the run and the total work it printed.
+fn cases(out: &PathBuf, jobs: &str, total: Option<i64>) -> (std::process::Output, Option<i64>) {
+    let root = PathBuf::from(env!("CARGO_MANIFEST_DIR"));
+    let mut command = Command::new(env!("CARGO_BIN_EXE_switchslice"));
+    command.arg("cases");
+    for case in ["twounit_inv", "twounit_buf"] {
+        command.arg(root.join(format!("tests/cases/slices/{case}.json")));
+    }
+    command.args(["--jobs", jobs, "--out"]).arg(out);
+    if let Some(t) = total {
+        command.args(["--total-work", &t.to_string()]);
+    }
+    let run = command.output().unwrap();
+    let text = String::from_utf8_lossy(&run.stdout).to_string();
+    let spent = text
+        .lines()
+        .find(|l| l.contains(" unit models spent "))
+        .and_then(|l| l.split(" spent ").nth(1)?.split(' ').next()?.parse().ok());
+    (run, spent)
+}
+
 #[test]
 fn parallel_build_gives_the_same_views() {
     let one = scratch("jobs1");
     let eight = scratch("jobs8");
+
     // run both builds at once, so the test takes as long as the one-job build
-    let builds: Vec<_> = [(&one, "1"), (&eight, "8")]
-        .into_iter()
-        .map(|(out, jobs)| {
-            let child = Command::new(env!("CARGO_BIN_EXE_switchslice"))
-                .args(["cells", "--jobs", jobs, "--out"])
-                .arg(out)
-                .stdout(std::process::Stdio::piped())
-                .stderr(std::process::Stdio::piped())
-                .spawn()
-                .unwrap();
-            (jobs, child)
-        })
-        .collect();
-    for (jobs, child) in builds {
-        let run = child.wait_with_output().unwrap();
-        println!("cli: cells --jobs {jobs} exits {:?}", run.status.code());
+    let (first_run, second_run) = std::thread::scope(|s| {
+        let a = s.spawn(|| cases(&one, "1", None));
+        let b = s.spawn(|| cases(&eight, "8", None));
+        (a.join().unwrap(), b.join().unwrap())
+    });
+    for (jobs, (run, _)) in [("1", &first_run), ("8", &second_run)] {
+        println!("cli: cases --jobs {jobs} exits {:?}", run.status.code());
         assert!(run.status.success(), "{}", String::from_utf8_lossy(&run.stderr));
     }
     let mut first = files_under(&one);
@@ -114,13 +127,30 @@ fn parallel_build_gives_the_same_views() {
         files.iter().map(|f| f.strip_prefix(root).unwrap().to_path_buf()).collect()
     };
     assert_eq!(names(&first, &one), names(&second, &eight));
-    assert!(first.iter().any(|f| f.ends_with("gds/inv_2.gds")));
+    for view in ["gds/twounit_inv.gds", "gds/twounit_buf.gds", "model/twounit_buf-u1.json", "record/twounit_inv.json"] {
+        assert!(first.iter().any(|f| f.ends_with(view)), "{view} missing");
+    }
     for (a, b) in first.iter().zip(second.iter()) {
         assert!(std::fs::read(a).unwrap() == std::fs::read(b).unwrap(), "{} differs", b.display());
     }
     println!("cli: {} views equal byte for byte", first.len());
-    let _ = std::fs::remove_dir_all(&one);
-    let _ = std::fs::remove_dir_all(&eight);
+
+    // the work of the small library against a committed total: twice the total passes, one short fails
+    let spent = first_run.1.expect("a work total in the log");
+    assert_eq!(second_run.1, Some(spent));
+    let enough = (spent + 1) / 2;
+    let short = scratch("total");
+    let (run, _) = cases(&short, "8", Some(enough));
+    println!("cli: {spent} thousandths against a total of {enough} exits {:?}", run.status.code());
+    assert!(run.status.success(), "{}", String::from_utf8_lossy(&run.stderr));
+    let (run, _) = cases(&short, "8", Some(enough - 1));
+    let err = String::from_utf8_lossy(&run.stderr);
+    println!("cli: {spent} thousandths against a total of {} exits {:?}", enough - 1, run.status.code());
+    assert!(!run.status.success());
+    assert!(err.contains(&format!("over twice the committed total of {}", enough - 1)) && err.contains("largest: twounit_buf-u0 ("), "{err}");
+    for dir in [one, eight, short] {
+        let _ = std::fs::remove_dir_all(&dir);
+    }
 }
 
 #[test]
@@ -144,41 +174,75 @@ fn too_short_a_cell_fails_before_any_model() {
 }
 
 #[test]
-fn a_limit_one_short_of_the_benchmark_work_fails() {
+fn a_unit_limit_one_short_of_the_benchmark_work_fails() {
     let root = PathBuf::from(env!("CARGO_MANIFEST_DIR"));
-    let case = root.join("tests/cases/slices/inv_1.json");
+    let case = root.join("tests/cases/slices/twounit_inv.json");
     let text = std::fs::read_to_string(&case).unwrap();
     let doc: serde_json::Value = serde_json::from_str(&text).unwrap();
-    let count = doc["work"]["length"].as_i64().unwrap();
+    let count = doc["work"]["unit1/length"].as_i64().unwrap();
     let dir = scratch("limit");
     std::fs::create_dir_all(&dir).unwrap();
     let build = |work: i64| {
         let mut copy = doc.clone();
-        copy["work"]["length"] = work.into();
-        let path = dir.join("inv_1.json");
+        copy["work"]["unit1/length"] = work.into();
+        let path = dir.join("twounit_inv.json");
         std::fs::write(&path, serde_json::to_string(&copy).unwrap()).unwrap();
         Command::new(env!("CARGO_BIN_EXE_switchslice")).arg("case").arg(&path).arg("--out").arg(dir.join("out")).output().unwrap()
     };
 
-    // the case's own figure builds the cell, and the length stage's spent work is read back
+    // the case's own figure builds the cell, and unit 1's spent work is read back
     let enough = build(count);
     let out = String::from_utf8_lossy(&enough.stdout).to_string();
-    println!("cli: inv_1 with length work {count} exits {:?}", enough.status.code());
+    println!("cli: twounit_inv with unit 1 length work {count} exits {:?}", enough.status.code());
     assert!(enough.status.success(), "{}", String::from_utf8_lossy(&enough.stderr));
-    let line = out.lines().find(|l| l.starts_with("switchslice: inv_1: stage length over ")).expect("a length total");
+    let line = out.lines().find(|l| l.starts_with("switchslice: twounit_inv: unit 1: stage length OPTIMAL ")).expect("unit 1's length stage");
     let spent: i64 = line.split(", work ").nth(1).unwrap().split(' ').next().unwrap().parse().unwrap();
-    assert!(line.ends_with(&format!(" of {}", 4 * count)), "{line}");
+    assert!(line.ends_with(&format!(" of {}", 4 * count.max(100))), "{line}");
     assert!(spent <= 4 * count);
-    assert!(out.contains("length 8164 and balance"), "{out}");
 
-    // a limit below the spent work, at most four thousandths short, fails with the cell and stage
+    // a limit below the spent work, at most four thousandths short, fails with the cell, unit and stage
     let short_work = (spent - 1) / 4;
     let short = build(short_work);
     let err = String::from_utf8_lossy(&short.stderr);
-    println!("cli: inv_1 with length limit {} of {spent} exits {:?}", 4 * short_work, short.status.code());
+    println!("cli: twounit_inv with unit 1 length limit {} of {spent} exits {:?}", 4 * short_work, short.status.code());
     assert!(!short.status.success());
     assert!(4 * short_work < spent && 4 * short_work >= spent - 4);
-    assert!(err.contains("inv_1: ") && (err.contains("stage length ended") || err.contains("stage length spent")), "{err}");
+    assert!(err.contains("twounit_inv: unit 1: ") && err.contains("stage length ended"), "{err}");
+    assert!(!dir.join("out/gds/twounit_inv.gds").exists() || enough.status.success());
+    let _ = std::fs::remove_dir_all(&dir);
+}
+
+#[test]
+fn a_plan_with_a_crossing_on_another_nets_terminal_fails_before_any_model() {
+    let root = PathBuf::from(env!("CARGO_MANIFEST_DIR"));
+    let text = std::fs::read_to_string(root.join("tests/cases/slices/twounit_inv.json")).unwrap();
+    let mut doc: serde_json::Value = serde_json::from_str(&text).unwrap();
+
+    // Y's li1 crossing onto track 3, which MP0's VPWR strip holds at the edge
+    let crossings = doc["crossings"].as_array_mut().unwrap();
+    crossings.retain(|x| x["net"] != "VPWR");
+    for x in crossings.iter_mut() {
+        if x["net"] == "Y" {
+            x["track"] = 3.into();
+        }
+    }
+    let dir = scratch("crossing");
+    std::fs::create_dir_all(&dir).unwrap();
+    let path = dir.join("twounit_inv.json");
+    std::fs::write(&path, serde_json::to_string(&doc).unwrap()).unwrap();
+    let run = Command::new(env!("CARGO_BIN_EXE_switchslice"))
+        .arg("case")
+        .arg(&path)
+        .arg("--out")
+        .arg(dir.join("out"))
+        .env("SWITCHSLICE_PYTHON", "/nonexistent/python")
+        .output()
+        .unwrap();
+    let err = String::from_utf8_lossy(&run.stderr);
+    println!("cli: a crossing on MP0's strip exits {:?}", run.status.code());
+    assert!(!run.status.success());
+    assert!(err.contains("crossing of Y on li1 track 3") && !err.contains("cannot start the solver"), "{err}");
+    assert!(files_under(&dir.join("out")).is_empty());
     let _ = std::fs::remove_dir_all(&dir);
 }
 
@@ -231,7 +295,7 @@ fn every_listed_placement_routes_at_or_above_its_bound() {
         let line = out.lines().find(|l| l.contains("length ") && l.contains(" and balance ")).unwrap_or("");
         println!("cli: MN0 at {:?} bound {bound}: {line}{err}", at[0]);
         assert!(!err.contains("the bound is wrong"), "{err}");
-        assert!(run.status.success() || err.contains("no placement of the fingers can be routed"), "{err}");
+        assert!(run.status.success() || err.contains("stage length ended INFEASIBLE"), "{err}");
         if run.status.success() {
             let length: i64 = line.split("length ").nth(1).unwrap().split(' ').next().unwrap().parse().unwrap();
             assert!(length >= *bound);

@@ -36,6 +36,14 @@ def refuse(model, output):
     return code, error.getvalue()
 
 
+def pinned(package):
+    """The line of solver/requirements.txt that pins a package."""
+    lines = (ROOT / "solver" / "requirements.txt").read_text(encoding="utf-8").split()
+    found = [line for line in lines if line.split("==")[0] == package]
+    assert len(found) == 1, found
+    return found[0]
+
+
 def load(path):
     return json.loads(path.read_text(encoding="utf-8"))
 
@@ -53,9 +61,10 @@ def test_two_stage_optimum(tmp_path):
     # x + y >= 3 ties every split of 3, and the cost x + 2y then takes as
     # much x as its cap of 2 allows
     solution = load(output)
-    assert solution["format"] == "switchslice-solution-1"
+    assert solution["format"] == "switchslice-solution-2"
     assert solution["cell"] == "two_stage"
     assert solution["solver"] == "cp-sat"
+    assert solution["version"] == pinned("ortools")
     assert [stage["status"] for stage in solution["stages"]] == ["OPTIMAL"] * 2
     assert objectives(solution) == [("count", 3), ("cost", 4)]
     assert solution["values"] == [2, 1]
@@ -220,6 +229,7 @@ def test_z3_matches_cp_sat(tmp_path, name):
 
     solution = load(z3)
     assert solution["solver"] == "z3"
+    assert solution["version"] == pinned("z3-solver")
     assert [stage["status"] for stage in solution["stages"]] == ["OPTIMAL"] * 2
     assert objectives(solution) == objectives(load(cp_sat))
 

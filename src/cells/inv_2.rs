@@ -31,7 +31,8 @@ pub fn spec() -> SliceSpec {
         ],
         hints: super::hints(&[("MN0", 0, 1, true), ("MN1", 0, 2, false), ("MP0", 0, 1, true), ("MP1", 0, 2, false)]),
         balance: super::output_balance("MP0", "MN0"),
-        work: vec![("length".into(), 3_579), ("balance".into(), 8_210)],
+        work: vec![("unit0/length".into(), 2_662), ("unit0/balance".into(), 7_147)],
+        crossings: Vec::new(),
     }
 }
 

@@ -7,7 +7,7 @@ pub mod xor2x_1;
 
 use crate::circuit::Circuit;
 use crate::geom::Layout;
-use crate::slice::{Balance, Hint, Pin, SliceSpec};
+use crate::slice::{Balance, Crossing, Hint, Pin, SliceSpec};
 use crate::writers::lef::Class;
 
 pub enum Recipe {
@@ -24,6 +24,11 @@ pub struct CellDef {
     pub class: Class,
     pub recipe: Recipe,
 }
+
+/// Benchmark work of the whole library: every stage of every unit model, in thousandths of the
+/// solver's deterministic time, from the run named in `reports/solver.md`. `make` fails when the
+/// library spends more than twice this.
+pub const LIBRARY_WORK: i64 = 29_744;
 
 pub const CELLS: &[CellDef] = &[
     CellDef {
@@ -67,6 +72,19 @@ pub fn find(name: &str) -> Result<&'static CellDef, String> {
 pub fn hints(rows: &[(&str, i64, i64, bool)]) -> Vec<Hint> {
     rows.iter()
         .map(|&(device, unit, slot, source_left)| Hint { device: device.into(), unit, slot, source_left: Some(source_left) })
+        .collect()
+}
+
+/// A two-unit cell's boundary plan from (net, track, layer, unit it comes from) rows.
+pub fn crossings(rows: &[(&str, i64, &str, Option<i64>)]) -> Vec<Crossing> {
+    rows.iter()
+        .map(|&(net, track, layer, from)| Crossing {
+            net: net.into(),
+            edge: 0,
+            track,
+            plane: crate::slice::plane(layer).expect("li1 or met1"),
+            from,
+        })
         .collect()
 }
 

@@ -43,7 +43,13 @@ pub fn spec() -> SliceSpec {
         ],
         hints: super::hints(HINTS),
         balance: super::output_balance("MP5", "MN5"),
-        work: vec![("length".into(), 66_906), ("balance".into(), 291_180)],
+        work: vec![
+            ("unit0/length".into(), 4_200),
+            ("unit1/length".into(), 4_176),
+            ("unit1/balance".into(), 3_159),
+            ("whole/length".into(), 226_167),
+        ],
+        crossings: super::crossings(CROSSINGS),
     }
 }
 
@@ -57,6 +63,15 @@ const HINTS: &[(&str, i64, i64, bool)] = &[
     ("MP4", 1, 1, false),
     ("MN5", 1, 2, true),
     ("MP5", 1, 3, false),
+];
+
+/// Taken from the whole-cell length stage: VPWR reaches the restoring pfets of unit 1 from unit 0's
+/// rail contact, and M and MB cross on track 3.
+const CROSSINGS: &[(&str, i64, &str, Option<i64>)] = &[
+    ("VPWR", 9, "li1", Some(0)),
+    ("VPWR", 5, "li1", Some(0)),
+    ("MB", 3, "li1", None),
+    ("M", 3, "met1", None),
 ];
 
 pub fn verilog() -> String {

@@ -44,7 +44,13 @@ pub fn spec() -> SliceSpec {
         ],
         hints: super::hints(HINTS),
         balance: super::output_balance("MP5", "MN5"),
-        work: vec![("length".into(), 85_739), ("balance".into(), 12_166)],
+        work: vec![
+            ("unit0/length".into(), 2_853),
+            ("unit1/length".into(), 3_561),
+            ("unit1/balance".into(), 1_986),
+            ("whole/length".into(), 282_900),
+        ],
+        crossings: super::crossings(CROSSINGS),
     }
 }
 
@@ -61,6 +67,15 @@ const HINTS: &[(&str, i64, i64, bool)] = &[
     ("MP4", 1, 1, true),
     ("MN5", 1, 0, false),
     ("MP5", 1, 0, false),
+];
+
+/// Taken from the whole-cell length stage: unit 0's VPWR strip on track 3 reaches the rail through
+/// unit 1, and F, BN and B cross to the inverters of unit 1.
+const CROSSINGS: &[(&str, i64, &str, Option<i64>)] = &[
+    ("VPWR", 3, "li1", Some(1)),
+    ("F", 4, "li1", None),
+    ("BN", 7, "met1", None),
+    ("B", 8, "li1", None),
 ];
 
 pub fn verilog() -> String {

@@ -1,6 +1,7 @@
 // Placement search and routing lower bounds
 
 use super::grid::{Grid, Pin, Place, Plane, Vertex, SLOTS};
+use super::units::End;
 use super::SliceSpec;
 use crate::circuit::Device;
 use crate::template::*;
@@ -29,11 +30,12 @@ pub struct NetGraph {
 }
 
 impl NetGraph {
-    pub fn new(grid: &Grid, spec: &SliceSpec, net: &str) -> NetGraph {
+    pub fn new(grid: &Grid, spec: &SliceSpec, net: &str, ends: &[End]) -> NetGraph {
         let mut nodes = Vec::new();
+        let is_end = |plane: Plane, v: Vertex| ends.iter().any(|e| e.net == net && e.plane == plane && e.at == v);
         for v in grid.vertices() {
             for plane in [Plane::Li, Plane::M1] {
-                if grid.allowed(plane, v, net) || grid.is_rail(plane, v) == Some(net) {
+                if grid.allowed(plane, v, net) || grid.is_rail(plane, v) == Some(net) || is_end(plane, v) {
                     nodes.push((plane, v));
                 }
             }
@@ -49,6 +51,9 @@ impl NetGraph {
         // the rail itself joins its vertices at no cost
         for (a, b) in grid.edges() {
             for plane in [Plane::Li, Plane::M1] {
+                if !grid.wire_allowed(plane, a, b) {
+                    continue;
+                }
                 let rail = grid.is_rail(plane, a).is_some() && grid.is_rail(plane, b).is_some();
                 join((plane, a), (plane, b), if rail { 0 } else { EDGE });
             }
@@ -73,6 +78,17 @@ impl NetGraph {
                     root.push(i);
                 }
             }
+        }
+        // an end that feeds the unit joins the rail at no cost, as the rail's own vertices do, so
+        // that terminals hanging from either are counted as one tree
+        let mut adjacent = adjacent;
+        for e in ends.iter().filter(|e| e.net == net && e.feeds) {
+            let Some(&i) = index.get(&(e.plane, e.at)) else { continue };
+            if let Some(&r) = root.first() {
+                adjacent[i].push((r, 0));
+                adjacent[r].push((i, 0));
+            }
+            root.push(i);
         }
         NetGraph { net: net.to_string(), nodes, index, adjacent, root }
     }
@@ -173,6 +189,8 @@ pub struct Router<'a> {
     pub spec: &'a SliceSpec,
     pub grid: Grid,
     pub graphs: Vec<NetGraph>,
+    /// Ends of the crossings of a unit model, each a terminal of its net.
+    ends: Vec<End>,
     cache: HashMap<(usize, Vec<Vec<Vertex>>), i64>,
     /// Vertex lists of terminals by number, and bounds by the numbers of a net's terminals.
     lists: Vec<Vec<Vertex>>,
@@ -182,12 +200,18 @@ pub struct Router<'a> {
 
 impl<'a> Router<'a> {
     pub fn new(spec: &'a SliceSpec, nets: &[String]) -> Router<'a> {
+        Router::with_ends(spec, nets, &[])
+    }
+
+    /// The router of a unit model, whose crossings end on its edge rows.
+    pub fn with_ends(spec: &'a SliceSpec, nets: &[String], ends: &[End]) -> Router<'a> {
         let grid = Grid::new(spec.units);
-        let graphs = nets.iter().map(|n| NetGraph::new(&grid, spec, n)).collect();
+        let graphs = nets.iter().map(|n| NetGraph::new(&grid, spec, n, ends)).collect();
         Router {
             spec,
             grid,
             graphs,
+            ends: ends.to_vec(),
             cache: HashMap::new(),
             lists: Vec::new(),
             numbers: HashMap::new(),
@@ -211,6 +235,10 @@ impl<'a> Router<'a> {
                 let strip = nodes.windows(2).map(|p| (p[0], p[1])).collect();
                 out.push(Group { nodes, strip, vertices });
             }
+        }
+        for e in self.ends.iter().filter(|e| e.net == graph.net && !e.feeds) {
+            let nodes = graph.node(e.plane, e.at).into_iter().collect();
+            out.push(Group { nodes, strip: Vec::new(), vertices: vec![e.at] });
         }
         out
     }

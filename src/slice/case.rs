@@ -1,6 +1,6 @@
 // Benchmark and test circuits read from JSON
 
-use super::{Balance, Hint, Pin, PortPlan, SliceSpec};
+use super::{Balance, Crossing, Hint, Pin, Plane, PortPlan, SliceSpec};
 use crate::circuit::{Circuit, Direction, Kind};
 use serde::Deserialize;
 use std::collections::BTreeMap;
@@ -17,6 +17,18 @@ struct CaseFile {
     hints: Vec<CaseHint>,
     balance: CaseBalance,
     work: BTreeMap<String, i64>,
+    #[serde(default)]
+    crossings: Vec<CaseCrossing>,
+}
+
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields)]
+struct CaseCrossing {
+    net: String,
+    edge: i64,
+    track: i64,
+    layer: String,
+    from: Option<i64>,
 }
 
 #[derive(Deserialize)]
@@ -72,6 +84,15 @@ fn direction(text: &str) -> Result<Direction, String> {
     }
 }
 
+/// The routing plane of a layer name, as the kit names the layers.
+pub fn plane(text: &str) -> Result<Plane, String> {
+    match text {
+        "li1" => Ok(Plane::Li),
+        "met1" => Ok(Plane::M1),
+        _ => Err(format!("layer {text:?} is not li1 or met1")),
+    }
+}
+
 fn kind(text: &str) -> Result<Kind, String> {
     match text {
         "nfet" => Ok(Kind::Nfet),
@@ -110,6 +131,12 @@ pub fn read_case(path: &std::path::Path) -> Result<SliceSpec, String> {
         up: side(case.balance.up).map_err(at)?,
         down: side(case.balance.down).map_err(at)?,
     };
+    let crossings = case
+        .crossings
+        .into_iter()
+        .map(|x| Ok(Crossing { net: x.net, edge: x.edge, track: x.track, plane: plane(&x.layer)?, from: x.from }))
+        .collect::<Result<Vec<_>, String>>()
+        .map_err(at)?;
     Ok(SliceSpec {
         circuit,
         units: case.units,
@@ -117,5 +144,6 @@ pub fn read_case(path: &std::path::Path) -> Result<SliceSpec, String> {
         hints,
         balance,
         work: case.work.into_iter().collect(),
+        crossings,
     })
 }

@@ -1,22 +1,22 @@
 // Slice layout from a solution
 
 use super::emit::{mcon, occ, place, port, wire, Emitted};
-use super::grid::{diff_span, gate_track, site_track, strip, Plane, Vertex, GATE_Y, SLOTS};
-use crate::circuit::{Device, Kind};
+use super::grid::{diff_span, gate_track, site_track, strip, Grid, Plane, Vertex, GATE_Y, SLOTS};
+use super::units::placement;
+use super::SliceSpec;
+use crate::circuit::{Circuit, Device, Kind};
 use crate::geom::{LabelLayer, Layer, Layout, Rect};
 use crate::model::Solution;
 use crate::rules::*;
 use crate::template::*;
 use std::collections::BTreeMap;
 
-/// Turn a solution into the cell's layout.
+/// Turn a solution of a whole-cell model into the cell's layout.
 pub fn decode(e: &Emitted, sol: &Solution) -> Result<Layout, String> {
     let m = &e.model;
     let c = &e.spec.circuit;
     let grid = e.grid;
-    let w = BIT_PITCH;
-    let h = grid.height();
-    let mut l = Layout::new(&c.name, w, h);
+    let mut l = Layout::new(&c.name, BIT_PITCH, grid.height());
 
     // placed fingers
     let mut at: BTreeMap<(i64, Kind, i64), &Device> = BTreeMap::new();
@@ -27,8 +27,42 @@ pub fn decode(e: &Emitted, sol: &Solution) -> Result<Layout, String> {
         };
         at.insert((p.unit, d.kind, p.slot), d);
     }
+    draw_units(&mut l, &grid, &at)?;
+    draw_routing(&mut l, e, sol, &|v| v);
+    finish(l, c)
+}
 
-    // each unit in its own frame: wells, implants, diffusion, poly and the gate contacts
+/// Join the solutions of a cell's unit models into the cell's layout, with the wires of the
+/// boundary plan across the inner unit edges.
+pub fn decode_units(spec: &SliceSpec, parts: &[(Emitted, Solution)]) -> Result<Layout, String> {
+    let c = &spec.circuit;
+    let grid = Grid::new(spec.units);
+    let mut l = Layout::new(&c.name, BIT_PITCH, grid.height());
+    let placed = placement(spec)?;
+    let at: BTreeMap<(i64, Kind, i64), &Device> = placed.iter().map(|(d, p)| ((p.unit, d.kind, p.slot), d)).collect();
+    draw_units(&mut l, &grid, &at)?;
+    if parts.len() as i64 != spec.units {
+        return Err(format!("{}: {} unit solutions for {} units", c.name, parts.len(), spec.units));
+    }
+    for (unit, (e, sol)) in parts.iter().enumerate() {
+        let unit = unit as i64;
+        draw_routing(&mut l, e, sol, &|v: Vertex| (v.0, grid.row(unit, v.1)));
+    }
+    for x in &spec.crossings {
+        let (a, b) = (x.edge * UNIT_ROWS + UNIT_ROWS - 1, (x.edge + 1) * UNIT_ROWS);
+        let (layer, width) = match x.plane {
+            Plane::Li => (Layer::Li1, LI_WIDTH),
+            Plane::M1 => (Layer::Met1, MET1_WIDTH),
+        };
+        let xc = track_x(x.track);
+        l.add(layer, Rect::new(xc - width / 2, row_y(a) - width / 2, xc + width / 2, row_y(b) + width / 2));
+    }
+    finish(l, c)
+}
+
+/// Wells, implants, diffusion, poly and gate contacts of every unit, each drawn in its own frame.
+fn draw_units(l: &mut Layout, grid: &Grid, at: &BTreeMap<(i64, Kind, i64), &Device>) -> Result<(), String> {
+    let w = BIT_PITCH;
     for unit in 0..grid.units {
         let mut u = Layout::new("unit", w, UNIT);
         u.add(Layer::Nwell, Rect::new(0, BAND_LINE, w, UNIT));
@@ -48,9 +82,18 @@ pub fn decode(e: &Emitted, sol: &Solution) -> Result<Layout, String> {
         l.pin("VPB", LabelLayer::Nwell, nwell);
         l.pin("VNB", LabelLayer::Pwell, pwell);
     }
+    Ok(())
+}
 
-    // li1 and met1
-    let xy = |v: Vertex| (track_x(v.0), row_y(v.1));
+/// li1, met1, mcons and port pads of one model's solution, its vertices taken to the cell's rows.
+fn draw_routing(l: &mut Layout, e: &Emitted, sol: &Solution, to_cell: &dyn Fn(Vertex) -> Vertex) {
+    let m = &e.model;
+    let grid = e.grid;
+    let w = BIT_PITCH;
+    let xy = |v: Vertex| {
+        let c = to_cell(v);
+        (track_x(c.0), row_y(c.1))
+    };
     let mut pad_size: BTreeMap<Vertex, (i64, i64)> = BTreeMap::new();
     let mcon_pad = (MCON_SIZE + 2 * MET1_ENCL_MCON, MCON_SIZE + 2 * MET1_ENCL_MCON_ONE);
     let port_pad = (VIA1_SIZE + 2 * MET1_ENCL_VIA1, VIA1_SIZE + 2 * MET1_ENCL_VIA1_ONE);
@@ -98,6 +141,8 @@ pub fn decode(e: &Emitted, sol: &Solution) -> Result<Layout, String> {
                 }
                 let (ax, ay) = xy(a);
                 let (bx, by) = xy(b);
+                let (ax, bx) = (ax.min(bx), ax.max(bx));
+                let (ay, by) = (ay.min(by), ay.max(by));
                 let width = if plane == Plane::Li { LI_WIDTH } else { MET1_WIDTH };
                 let mut r = Rect::new(ax - width / 2, ay - width / 2, bx + width / 2, by + width / 2);
 
@@ -117,16 +162,17 @@ pub fn decode(e: &Emitted, sol: &Solution) -> Result<Layout, String> {
             }
         }
     }
+}
 
-    // rails
+/// The rails, and a check that every signal port came out.
+fn finish(mut l: Layout, c: &Circuit) -> Result<Layout, String> {
     let half_rail = RAIL_WIDTH / 2;
+    let (w, h) = (l.width, l.height);
     for (x, name) in [(0, "VGND"), (w, "VPWR")] {
         let rail = Rect::new(x - half_rail, 0, x + half_rail, h);
         l.add(Layer::Met1, rail);
         l.pin(name, LabelLayer::Met1, rail);
     }
-
-    // every signal port must have come out
     for p in c.signal_ports() {
         if !l.pins.iter().any(|q| q.name == p.name) {
             return Err(format!("{}: the solution places no pad for port {}", c.name, p.name));

@@ -1,6 +1,7 @@
 // Slice model emitter
 
 use super::grid::{Grid, Pin, Place, Plane, Vertex, SLOTS};
+use super::units::{End, UnitModel};
 use super::{check, SliceSpec, SEED};
 use crate::circuit::{Device, Kind};
 use crate::model::{Model, Search, Terms};
@@ -16,11 +17,13 @@ const R_MET1_EDGE: i64 = (125 * MET1_PITCH / MET1_WIDTH + 50) / 100;
 const R_MCON: i64 = (9_300 + 50) / 100;
 
 /// The model of one cell, with what the decoder needs to read it back.
+#[derive(Clone)]
 pub struct Emitted {
     pub model: Model,
     pub spec: SliceSpec,
     pub grid: Grid,
     pub nets: Vec<String>,
+    pub ends: Vec<End>,
 }
 
 pub fn v_name(v: Vertex) -> String {
@@ -33,6 +36,11 @@ pub fn occ(plane: Plane, v: Vertex, net: &str) -> String {
 
 pub fn wire(plane: Plane, a: Vertex, b: Vertex, net: &str) -> String {
     format!("x_{}_{}_{}_{}", plane.name(), v_name(a), v_name(b), net)
+}
+
+/// An arc of a net's tree, from one vertex to its neighbour.
+pub fn arc(plane: Plane, from: Vertex, to: Vertex, net: &str) -> String {
+    format!("y_{}_{}_{}_{net}", plane.name(), v_name(from), v_name(to))
 }
 
 pub fn mcon(v: Vertex, net: &str) -> String {
@@ -66,9 +74,13 @@ struct Arc {
 /// Where a terminal may lie: each vertex with the placements that put it there (none when fixed).
 type Reach = Vec<(Vertex, Option<Terms>)>;
 
-/// A terminal group of a net: one or more device pins on the same vertices.
+/// A terminal group of a net: one or more device pins on the same vertices, or the end of a
+/// crossing.
 struct Terminal {
     labels: Vec<String>,
+    plane: Plane,
+    /// The rank of a supply crossing that this unit joins to its rail.
+    from_rail: Option<usize>,
     at: Reach,
     /// The terminal's vertices at each of its places, with that place's variable (none when fixed).
     strips: Vec<(Option<usize>, Vec<Vertex>)>,
@@ -88,6 +100,7 @@ struct Ctx<'a> {
     m: Model,
     spec: &'a SliceSpec,
     within: Option<&'a Within>,
+    ends: &'a [End],
     grid: Grid,
     nets: Vec<String>,
     ports: Vec<String>,
@@ -104,8 +117,13 @@ impl Ctx<'_> {
 
     /// Whether a net may use a node: the grid allows it, and a known length does not rule it out.
     fn usable(&self, plane: Plane, v: Vertex, net: &str) -> bool {
-        self.grid.allowed(plane, v, net)
+        (self.grid.allowed(plane, v, net) || self.is_end(plane, v, net))
             && self.within.map_or(true, |w| w.nodes.get(net).map_or(true, |n| n.contains(&(plane, v))))
+    }
+
+    /// Whether a vertex is the end of one of the net's crossings.
+    fn is_end(&self, plane: Plane, v: Vertex, net: &str) -> bool {
+        self.ends.iter().any(|e| e.plane == plane && e.at == v && e.net == net)
     }
 
     fn devices(&self) -> &[Device] {
@@ -147,13 +165,31 @@ pub fn emit(spec: &SliceSpec) -> Result<Emitted, String> {
 
 /// The model of a cell, left to the nodes and length that `within` allows.
 pub fn emit_within(spec: &SliceSpec, within: Option<&Within>) -> Result<Emitted, String> {
+    emit_with(spec, within, &[], true)
+}
+
+/// The model of one unit of a cell, with the ends of its crossings as fixed terminals. A unit
+/// that holds no balance pair has the length stage alone.
+pub fn emit_unit(unit: &UnitModel) -> Result<Emitted, String> {
+    let balance = unit.spec.balance.terminals().next().is_some();
+    emit_with(&unit.spec, None, &unit.ends, balance)
+}
+
+fn emit_with(spec: &SliceSpec, within: Option<&Within>, ends: &[End], balance: bool) -> Result<Emitted, String> {
     check(spec)?;
+    let mut nets = routed_nets(spec);
+    for e in ends {
+        if !nets.contains(&e.net) {
+            nets.push(e.net.clone());
+        }
+    }
     let mut cx = Ctx {
         m: Model::new(&spec.circuit.name, SEED),
         spec,
         within,
+        ends,
         grid: super::Grid::new(spec.units),
-        nets: routed_nets(spec),
+        nets,
         ports: spec.circuit.signal_ports().iter().map(|p| p.name.clone()).collect(),
     };
     placement(&mut cx);
@@ -166,12 +202,13 @@ pub fn emit_within(spec: &SliceSpec, within: Option<&Within>) -> Result<Emitted,
     met1_pad_spacing(&mut cx, &pads);
     mcon_spacing(&mut cx);
     let paths = routing(&mut cx, &cover)?;
-    stages(&mut cx, &paths)?;
+    stages(&mut cx, &paths, balance)?;
     Ok(Emitted {
         model: cx.m,
         spec: spec.clone(),
         grid: cx.grid,
         nets: cx.nets,
+        ends: ends.to_vec(),
     })
 }
 
@@ -277,10 +314,17 @@ fn occupancy(cx: &mut Ctx) {
             }
         }
     }
+    for e in cx.ends {
+        let o = cx.id(&occ(e.plane, e.at, &e.net)).expect("an end is usable");
+        cx.m.eq("end", vec![(o, 1)], 1);
+    }
     for (a, b) in grid.edges() {
         for plane in [Plane::Li, Plane::M1] {
             let (ra, rb) = (grid.is_rail(plane, a), grid.is_rail(plane, b));
             if ra.is_some() && rb.is_some() {
+                continue;
+            }
+            if !grid.wire_allowed(plane, a, b) {
                 continue;
             }
             for n in &nets {
@@ -387,6 +431,9 @@ fn no_stray(cx: &mut Ctx, cover: &BTreeMap<(String, Vertex), Terms>) {
         for n in cx.nets.clone() {
             for plane in [Plane::Li, Plane::M1] {
                 let Some(o) = cx.id(&occ(plane, v, &n)) else { continue };
+                if cx.is_end(plane, v, &n) {
+                    continue;
+                }
                 let mut terms: Terms = vec![(o, 1)];
                 if plane == Plane::Li && (v.0 == 0 || v.0 == BIT_TRACKS - 1) {
                     if let Some(c) = cx.id(&mcon(v, &n)) {
@@ -523,6 +570,17 @@ fn mcon_spacing(cx: &mut Ctx) {
 fn terminals(cx: &Ctx, net: &str) -> Vec<Terminal> {
     let grid = cx.grid;
     let mut out: Vec<Terminal> = Vec::new();
+
+    // ends first, so a net that leaves the unit hangs from its crossing
+    for e in cx.ends.iter().filter(|e| e.net == net && !e.feeds) {
+        out.push(Terminal {
+            labels: vec![format!("edge{}.{}{}", e.edge, e.plane.name(), e.at.0)],
+            plane: e.plane,
+            from_rail: (net == "VGND" || net == "VPWR").then_some(e.rank),
+            at: vec![(e.at, None)],
+            strips: vec![(None, vec![e.at])],
+        });
+    }
     for d in cx.devices() {
         for pin in Pin::ALL {
             if pin.net(d) != net {
@@ -542,9 +600,9 @@ fn terminals(cx: &Ctx, net: &str) -> Vec<Terminal> {
                 strips.push((if fixed { None } else { Some(var) }, vertices));
             }
             let at: Reach = at.into_iter().map(|(v, t)| (v, if fixed { None } else { Some(t) })).collect();
-            match out.iter_mut().find(|t| fixed && t.at == at) {
+            match out.iter_mut().find(|t| fixed && t.plane == Plane::Li && t.at == at) {
                 Some(t) => t.labels.push(label),
-                None => out.push(Terminal { labels: vec![label], at, strips }),
+                None => out.push(Terminal { labels: vec![label], plane: Plane::Li, from_rail: None, at, strips }),
             }
         }
     }
@@ -560,8 +618,8 @@ fn net_arcs(cx: &mut Ctx, net: &str, root: Option<&Terminal>) -> Vec<Arc> {
         for plane in [Plane::Li, Plane::M1] {
             let Some(x) = cx.id(&wire(plane, a, b, net)) else { continue };
             let ohms = if plane == Plane::Li { R_LI1_EDGE } else { R_MET1_EDGE };
-            let ab = cx.m.boolean(format!("y_{}_{}_{}_{net}", plane.name(), v_name(a), v_name(b)));
-            let ba = cx.m.boolean(format!("y_{}_{}_{}_{net}", plane.name(), v_name(b), v_name(a)));
+            let ab = cx.m.boolean(arc(plane, a, b, net));
+            let ba = cx.m.boolean(arc(plane, b, a, net));
             cx.m.eq("orient", vec![(ab, 1), (ba, 1), (x, -1)], 0);
             arcs.push(Arc { from: Node::At(plane, a), to: Node::At(plane, b), var: ab, ohms });
             arcs.push(Arc { from: Node::At(plane, b), to: Node::At(plane, a), var: ba, ohms });
@@ -582,6 +640,9 @@ fn net_arcs(cx: &mut Ctx, net: &str, root: Option<&Terminal>) -> Vec<Arc> {
         for j in 0..grid.rows {
             roots.push((Node::At(Plane::M1, (k, j)), None, v_name((k, j))));
         }
+        for e in cx.ends.iter().filter(|e| e.net == net && e.feeds) {
+            roots.push((Node::At(e.plane, e.at), None, format!("{}_{}", e.plane.name(), v_name(e.at))));
+        }
     } else if cx.ports.iter().any(|p| p == net) {
         for v in grid.vertices() {
             if let Some(p) = cx.id(&port(v, net)) {
@@ -590,7 +651,7 @@ fn net_arcs(cx: &mut Ctx, net: &str, root: Option<&Terminal>) -> Vec<Arc> {
         }
     } else if let Some(t) = root {
         for (v, places) in &t.at {
-            roots.push((Node::At(Plane::Li, *v), places.clone(), v_name(*v)));
+            roots.push((Node::At(t.plane, *v), places.clone(), v_name(*v)));
         }
     }
     let mut one_root = Vec::new();
@@ -638,10 +699,23 @@ fn commodity(cx: &mut Ctx, name: &str, arcs: &[Arc], sink: &Terminal) -> Terms {
         }
     }
 
+    // A supply that leaves the unit reaches it from the rail here, or through a supply crossing
+    // ranked before it. Were it to come through a later one, two units could each hang it from
+    // the other and leave it off the rail.
+    if let Some(rank) = sink.from_rail {
+        for (i, a) in arcs.iter().enumerate() {
+            let Node::At(plane, v) = a.to else { continue };
+            if a.from == Node::Root && cx.ends.iter().any(|e| e.feeds && e.rank >= rank && e.plane == plane && e.at == v) {
+                let f = cx.id(&format!("f_{name}_{i}")).expect("declared above");
+                cx.m.eq("from_rail", vec![(f, 1)], 0);
+            }
+        }
+    }
+
     // the path stops where it meets the terminal, so it never runs along the terminal's own strip
     for (place, vertices) in &sink.strips {
         for pair in vertices.windows(2) {
-            let (a, b) = (Node::At(Plane::Li, pair[0]), Node::At(Plane::Li, pair[1]));
+            let (a, b) = (Node::At(sink.plane, pair[0]), Node::At(sink.plane, pair[1]));
             for key in [(a, b), (b, a)] {
                 let Some(&f) = flows.get(&key) else { continue };
                 match place {
@@ -658,7 +732,7 @@ fn commodity(cx: &mut Ctx, name: &str, arcs: &[Arc], sink: &Terminal) -> Terms {
             t.extend(places.iter().map(|(i, k)| (*i, -k)));
             cx.m.le("sink_cap", t, 0);
         }
-        balance.entry(Node::At(Plane::Li, *v)).or_default().push((f, 1));
+        balance.entry(Node::At(sink.plane, *v)).or_default().push((f, 1));
         balance.entry(Node::Sink).or_default().push((f, -1));
     }
     for (node, terms) in balance {
@@ -682,6 +756,9 @@ fn no_leaf(cx: &mut Ctx, net: &str, arcs: &[Arc], cover: &BTreeMap<(String, Vert
     for v in cx.grid.vertices() {
         for plane in [Plane::Li, Plane::M1] {
             let Some(o) = cx.id(&occ(plane, v, net)) else { continue };
+            if cx.is_end(plane, v, net) {
+                continue;
+            }
             let mut down: Terms = vec![(o, 1)];
             down.extend(children.get(&Node::At(plane, v)).into_iter().flatten().map(|(i, _)| (*i, -1)));
             match plane {
@@ -763,7 +840,7 @@ fn placement_fixed(cx: &Ctx) -> bool {
 }
 
 /// Length, then balance, each held at its optimum while the next is solved.
-fn stages(cx: &mut Ctx, paths: &[(Vec<String>, Terms)]) -> Result<(), String> {
+fn stages(cx: &mut Ctx, paths: &[(Vec<String>, Terms)], balance: bool) -> Result<(), String> {
     let name = cx.spec.circuit.name.clone();
 
     // wire length, then the fewest mcons
@@ -787,6 +864,9 @@ fn stages(cx: &mut Ctx, paths: &[(Vec<String>, Terms)]) -> Result<(), String> {
     // fingers the LP is weak and the length is proved faster by cores over the wire literals.
     let search = if placement_fixed(cx) { Search::Lp } else { Search::Core };
     cx.m.stage("length", length, limit, search);
+    if !balance {
+        return Ok(());
+    }
 
     // pull-up against pull-down wiring resistance
     let path = |(device, pin): &(String, Pin)| -> Result<Terms, String> {

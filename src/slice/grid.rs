@@ -170,6 +170,23 @@ impl Grid {
         j == 0 || j == self.rows - 1
     }
 
+    /// Rows beside an inner unit edge, which keep the outer edge's rules so that each unit can be
+    /// routed alone.
+    pub fn inner_edge_row(&self, j: i64) -> bool {
+        !self.outer_row(j) && (j % UNIT_ROWS == 0 || j % UNIT_ROWS == UNIT_ROWS - 1)
+    }
+
+    /// Rows beside any unit edge, outer or inner.
+    pub fn edge_row(&self, j: i64) -> bool {
+        self.outer_row(j) || self.inner_edge_row(j)
+    }
+
+    /// Whether a wire may join two neighbouring vertices: met1 beside an inner unit edge only
+    /// crosses the edge or steps off it, and never runs along the row.
+    pub fn wire_allowed(&self, plane: Plane, a: Vertex, b: Vertex) -> bool {
+        !(plane == Plane::M1 && a.1 == b.1 && self.inner_edge_row(a.1))
+    }
+
     pub fn vertices(&self) -> Vec<Vertex> {
         let mut out = Vec::new();
         for j in 0..self.rows {
@@ -214,7 +231,7 @@ impl Grid {
     }
 
     /// Rail contacts sit on rows 2, 4 and 6 of each unit, so contacts of neighbours line up; no other
-    /// mcon sits on an outer edge row.
+    /// mcon sits on a row beside a unit edge.
     pub fn mcon_allowed(&self, v: Vertex) -> bool {
         let (k, j) = v;
         if k == 0 || k == BIT_TRACKS - 1 {
@@ -222,13 +239,13 @@ impl Grid {
             let local = if (j / UNIT_ROWS) % 2 == 0 { local } else { UNIT_ROWS - 1 - local };
             RAIL_CONTACT_ROWS.contains(&local)
         } else {
-            !self.outer_row(j)
+            !self.edge_row(j)
         }
     }
 
     pub fn port_allowed(&self, v: Vertex) -> bool {
         let (k, j) = v;
-        (1..BIT_TRACKS - 1).contains(&k) && !self.outer_row(j)
+        (1..BIT_TRACKS - 1).contains(&k) && !self.edge_row(j)
     }
 
     /// Every place of a finger in this cell.
@@ -331,6 +348,13 @@ mod tests {
         let contacts: Vec<i64> = (0..16).filter(|&j| g.mcon_allowed((0, j))).collect();
         assert_eq!(contacts, vec![2, 4, 6, 9, 11, 13]);
         assert!(g.allowed(Plane::M1, (5, 7), "Y") && g.allowed(Plane::M1, (5, 8), "Y"));
+
+        // beside the inner edge: no mcon, no port, and met1 only across the edge
+        assert!(!g.mcon_allowed((5, 7)) && !g.mcon_allowed((5, 8)) && g.mcon_allowed((5, 6)));
+        assert!(!g.port_allowed((5, 7)) && !g.port_allowed((5, 8)) && g.port_allowed((5, 9)));
+        assert!(g.wire_allowed(Plane::M1, (5, 7), (5, 8)) && g.wire_allowed(Plane::M1, (5, 6), (5, 7)));
+        assert!(!g.wire_allowed(Plane::M1, (5, 7), (6, 7)) && g.wire_allowed(Plane::Li, (5, 7), (6, 7)));
+        assert!(g.inner_edge_row(7) && g.inner_edge_row(8) && !g.inner_edge_row(15) && !g.inner_edge_row(0));
 
         // a shape of unit 1 lands where its rows do, inside the cell
         let local = crate::geom::Rect::new(0, row_y(2) - 10, 100, row_y(2) + 10);

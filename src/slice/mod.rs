@@ -6,10 +6,12 @@ mod decode;
 mod emit;
 mod grid;
 mod search;
+pub mod units;
 
-pub use case::read_case;
-pub use decode::decode;
-pub use emit::{emit, emit_within, routed_nets, Emitted, Within};
+pub use case::{plane, read_case};
+pub use decode::{decode, decode_units};
+pub use emit::{emit, emit_unit, emit_within, routed_nets, Emitted, Within};
+pub use units::{Crossing, End, UnitModel};
 pub use search::{search, Outcome, Record, Run, Searched};
 pub use grid::{diff_span, max_width, strip, Grid, Pin, Place, Plane, Vertex, SLOTS};
 
@@ -67,8 +69,11 @@ pub struct SliceSpec {
     pub hints: Vec<Hint>,
     pub balance: Balance,
     /// Benchmark work of each stage, in thousandths of the solver's deterministic time; the limit is
-    /// HEADROOM times it, or times WORK_FLOOR if that is more.
+    /// HEADROOM times it, or times WORK_FLOOR if that is more. A cell routed unit by unit names each
+    /// unit's stage, as `unit1/balance`.
     pub work: Vec<(String, i64)>,
+    /// The boundary plan: where each net crosses an inner unit edge.
+    pub crossings: Vec<Crossing>,
 }
 
 impl SliceSpec {

@@ -440,6 +440,7 @@ mod tests {
             format: "switchslice-solution-1".into(),
             cell: model.cell.clone(),
             solver: "fake".into(),
+            version: "fake==0".into(),
             stages,
             values: vec![0; model.len()],
         })
