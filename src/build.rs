@@ -700,3 +700,32 @@ pub fn gap(job: &Job, out: &Path, solver: &Solver) -> Result<Gap, String> {
     write(&path, &json(&gap)?)?;
     Ok(gap)
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn the_total_fails_just_past_twice_the_committed_figure() {
+        println!("test: 201 thousandths against a total of 100 fails, 200 passes");
+        let spent = vec![("a-u0".to_string(), 120), ("b-u1".to_string(), 80)];
+        assert!(check_total(&spent, 100).is_ok());
+        let mut over = spent.clone();
+        over.push(("c-u0".to_string(), 1));
+        let error = check_total(&over, 100).unwrap_err();
+        assert!(error.contains("spent 201 thousandths") && error.contains("total of 100"), "{error}");
+    }
+
+    #[test]
+    fn the_largest_models_are_named_in_either_order() {
+        println!("test: the largest models lead the message whatever their order in the build");
+        let small = ("small-u0".to_string(), 10);
+        let large = ("large-u1".to_string(), 900);
+        let middle = ("middle-u0".to_string(), 300);
+        let tiny = ("tiny-u0".to_string(), 1);
+        for spent in [vec![small.clone(), large.clone(), middle.clone(), tiny.clone()], vec![tiny, middle, large, small]] {
+            let error = check_total(&spent, 100).unwrap_err();
+            assert!(error.ends_with("largest: large-u1 (900), middle-u0 (300), small-u0 (10)"), "{error}");
+        }
+    }
+}
