@@ -11,6 +11,7 @@ import sys
 HERE = pathlib.Path(__file__).resolve().parent
 ROOT = HERE.parent
 sys.path.insert(0, str(HERE))
+import pending  # noqa: E402
 import swing  # noqa: E402
 
 # name, kit section, supply, temperature, decks
@@ -76,30 +77,9 @@ def read_misses(path=PENDING):
     A listed miss is a row of signoff/pending whose key is exactly
     switchslice:miss:corners_<corner>_<stem>_<check> (for example
     switchslice:miss:corners_ff_n40C_1v95_mux2p_1__M_contention), followed by whitespace and the
-    reason. The check is margin, settle, contention or pull, as main calls sort_out. Rows under
-    other keys are left to signoff."""
-    try:
-        text = pathlib.Path(path).read_text(encoding="utf-8")
-    except OSError as error:
-        raise ValueError(f"cannot read the pending list {path}: {error.strerror}")
-    except UnicodeDecodeError as error:
-        raise ValueError(f"the pending list {path} is not UTF-8: {error}")
-
-    # Keep the rows under the corner key
-    misses = {}
-    for number, line in enumerate(text.splitlines(), 1):
-        fields = line.split(None, 1)
-        if not fields or not fields[0].startswith(MISS_KEY):
-            continue
-        key = fields[0]
-        reason = fields[1].strip() if len(fields) > 1 else ""
-        where = f"{path} line {number}"
-        if key == MISS_KEY or not reason:
-            raise ValueError(f"{where}: garbled row {line.strip()!r}, needs a key under {MISS_KEY} and a reason")
-        if key in misses:
-            raise ValueError(f"{where}: {key} is listed twice")
-        misses[key] = reason
-    return misses
+    reason, as a row or a comment row (benches/pending.py). The check is margin, settle,
+    contention or pull, as main calls sort_out. Rows under other keys are left to signoff."""
+    return pending.read_misses(path, (MISS_KEY,))
 
 
 def sort_out(corner, stem, check, text, misses):

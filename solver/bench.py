@@ -13,6 +13,8 @@ import tempfile
 import time
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import pending  # noqa: E402
 CASE_FOLDER = ROOT / "tests" / "cases"
 PENDING = ROOT / "signoff" / "pending"
 
@@ -99,29 +101,7 @@ def committed_total(text):
 
 
 def read_misses(path=PENDING):
-    try:
-        text = pathlib.Path(path).read_text(encoding="utf-8")
-    except OSError as error:
-        raise ValueError(f"cannot read the pending list {path} ({error.strerror or error})")
-    except UnicodeDecodeError as error:
-        raise ValueError(f"the pending list {path} is not UTF-8 ({error})")
-
-    # keep the rows under the bench's own keys
-    misses = {}
-    prefixes = tuple(MISS_KEY + kind for kind in MISS_KINDS)
-    for number, line in enumerate(text.splitlines(), 1):
-        fields = line.split(None, 1)
-        if not fields or not fields[0].startswith(prefixes):
-            continue
-        key = fields[0]
-        reason = fields[1].strip() if len(fields) > 1 else ""
-        where = f"{path} line {number}"
-        if key in prefixes or not reason:
-            raise ValueError(f"{where}: garbled row {line.strip()!r}, needs a key and a reason")
-        if key in misses:
-            raise ValueError(f"{where}: {key} is listed twice")
-        misses[key] = reason
-    return misses
+    return pending.read_misses(path, (MISS_KEY + kind for kind in MISS_KINDS))
 
 
 def case_order(result):

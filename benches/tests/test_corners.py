@@ -103,6 +103,15 @@ def test_listed_miss_passes(tmp_path):
     assert listed and line.endswith("(listed miss: the keeper is sized for ss\tat -40 C)")
 
 
+def test_comment_row_is_a_listed_miss(tmp_path):
+    print("test: a miss written as a comment row, the form signoff skips, is read the same")
+    misses = corners.read_misses(pending(tmp_path, f"# tool: a note on the rows below\n# {KEY}   the keeper is sized for ss\n"))
+    assert misses == {KEY: "the keeper is sized for ss"}
+    assert sorted_out(misses)[0]
+    with pytest.raises(ValueError, match="garbled row"):
+        corners.read_misses(pending(tmp_path, f"# {KEY}\n"))
+
+
 def test_unlisted_miss_fails(tmp_path):
     print("test: the same figure without its row fails and names the key")
     misses = corners.read_misses(pending(tmp_path, ""))
