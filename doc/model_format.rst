@@ -59,15 +59,19 @@ Solution
 .. code-block:: json
 
    {
-     "format": "switchslice-solution-1",
-     "cell": "inv_2",
+     "format": "switchslice-solution-2",
+     "cell": "inv_2-u0",
      "solver": "cp-sat",
+     "version": "ortools==9.15.6755",
      "stages": [{"name": "length", "status": "OPTIMAL", "objective": 13607, "conflicts": 221, "work": 4005}],
      "values": [1, 0, 0]
    }
 
-``values`` lists the value of every variable in model order. The file holds
-no time, so the same model solved twice gives the same bytes.
+``values`` lists the value of every variable in model order. ``version`` is
+the solver package that made the solution, written as ``solver/requirements.txt``
+pins it. The crate refuses a solution whose version is not the pinned one, so
+a new solver wheel cannot change the views unnoticed. The file holds no time,
+so the same model solved twice gives the same bytes.
 
 Failures and batch mode
 -----------------------
