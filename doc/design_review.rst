@@ -158,18 +158,18 @@ came of it are in ``doc/spec.rst`` (cell generator), and the measurements in
        left too few ways across the inner edge for a third net.
      - One model for the whole cell, one or two units tall, with the inner
        edge rows open to met1, mcons and ports.
-     - The grid tests in ``cargo test`` (rows of a mirrored unit, inner rows
-       open, rail contact rows). The two-unit test circuit
-       ``tests/cases/slices/twounit_buf.json`` under signoff's drc, lvs and
-       abutment (``make signoff-slices``, run by ``make test``).
+     - Superseded by the unit models of findings 38 to 44: the rows at the
+       inner edge keep the outer-edge rules, each unit has its own model, and
+       the case of this finding is judged by the gap to the whole cell
+       (finding 38).
    * - 12
      - high
      - Two units solved apart each put a gate of a crossing net on the track
        that suited them, and the join cost 1,702 over the cell's optimum while
        every stage said OPTIMAL. Balance paths split between models.
      - As 11. Balance paths are taken over the whole cell.
-     - As 11. The length objective and the balance paths are single sums over
-       the whole cell's model.
+     - Superseded by findings 38 (gap to the whole cell) and 39 (the balance
+       pair lies in one unit).
    * - 13
      - high
      - Trying k - 1 units first asked the solver to refute up to 147,456
@@ -189,9 +189,9 @@ came of it are in ``doc/spec.rst`` (cell generator), and the measurements in
        ran into CI's clock with no cell or stage named.
      - Each stage's limit is four times its benchmark count, written in the
        model from the count the cell module states.
-     - The CLI test in which inv_1's length stage, one thousandth of work
-       short of its benchmark work, fails with the cell and the stage, and
-       one thousandth over it closes. ``make bench-solver`` fails when the
+     - The CLI test in which unit 1 of twounit_inv, with a length limit at
+       most four thousandths short of the work it spends, fails with the
+       cell, the unit and the stage, and closes with its own figure. ``make bench-solver`` fails when the
        total conflict count passes the committed figure. The limit is on
        CP-SAT's deterministic time, not on conflicts (finding 16 below).
    * - 15
@@ -497,9 +497,10 @@ tt, and 57.3 uA of pfet current against 75.9 uA. The review's slow-nfet,
 fast-pfet corner is therefore the kit's ``fs`` section, and the specification
 names each skewed corner by what its devices do.
 
-The locked pending list may only drop or narrow its rows, and the project may
-add rows only for signoff's own faults. The open cases are therefore carried by
-rows that are already locked:
+When these cases were written, the locked pending list could only drop or
+narrow its rows, and the project could add rows only for signoff's own faults.
+The open cases were therefore carried by rows that are already locked (the
+list now also admits the project's own misses, finding 43):
 
 .. list-table::
    :header-rows: 1
@@ -711,3 +712,105 @@ runs of its own. Each finding and what was done with it is below.
      - The pad-bend rule quoted only the mcon pad's gap (0.125 um); a port
        pad leaves 0.11 um.
      - The emitter's comment gives both gaps.
+
+Review of the unit models
+-------------------------
+
+Whole-cell models of two units took five to eight minutes each in CI
+(mux2p_1 482 s, its balance stage 291,180 of 358,086 thousandths of work), and
+booth_sel_1 had no legal placement in two units. The plan was changed so that
+each cell is routed unit by unit under a boundary plan, and one reviewer saw
+the requirements and the whole changed plan, working by reading and
+arithmetic. Its findings are numbered 16 to 22 in the plan's review and 38 to
+44 here. The figures under "Covered by" come from the development machine at
+the commit that builds the unit models, and ``reports/solver.md`` gives them
+in full.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 28 30
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 38
+     - high
+     - Finding 12 returns with the designer choosing the crossing track: a
+       crossing placed badly leaves the cell 1,702 over the least length of
+       its placement while every unit stage says OPTIMAL.
+     - ``switchslice gap`` solves the whole-cell length stage once with the
+       module's placement and the crossings free, the plan's crossings are
+       taken from it, and ``make bench-solver`` records the gap. A nonzero gap
+       is a listed miss, and above two units the gap is stated as not proved.
+     - The gap rows of ``reports/solver.md``: 0 for mux2p_1, xor2x_1,
+       twounit_inv and twounit_buf. The first two test circuits were 8 and 6
+       edges over before supplies were allowed to cross (findings 45 on).
+   * - 39
+     - medium
+     - The balance stage held every other net at the routes of the length
+       stage. Had a stage between them moved a net, the balance nets would
+       have had to shed contacts below their least count, and the stage would
+       end INFEASIBLE.
+     - The balance stage starts from the whole solution of the stage before
+       it (every value is a hint) and holds the placement, the ports and the
+       routes of every net without a balance path at that solution. The
+       balance pair lies in one unit, and a plan that splits it is refused.
+     - The balance stage of mux2p_1's unit 1: OPTIMAL 117 in 3,159
+       thousandths, against 291,180 over the whole cell before. The unit
+       test of a balance pair split over two units.
+   * - 40
+     - medium
+     - With the outer-edge rules lifted at a crossing, both units could put
+       an mcon of the crossing net on their edge rows, 0.17 um apart against
+       ct.2's 0.19 um, and neither unit model would see the other's.
+     - The rows beside an inner edge keep the outer-edge rules on every
+       track (no mcon, no port, met1 only as the crossing wire), in the unit
+       models and in every whole-cell model.
+     - The grid test of the edge rows in ``cargo test``. twounit_inv, whose
+       Y crosses on li1 track 5 between its two drain strips, under signoff's
+       drc, lvs and abutment in ``make test``.
+   * - 41
+     - medium
+     - One worker and a fixed seed repeat only on one solver wheel, so a new
+       wheel would change the views and break signoff's rebuilt check with no
+       design change.
+     - The shim writes the solver package and version into each solution,
+       and the crate refuses a solution of any version but the pinned one.
+     - ``model::tests::refuses_a_solution_of_another_solver_version`` and the
+       shim's tests of the written version.
+   * - 42
+     - medium
+     - Limits on each model miss a slowdown spread over every model: 3.5
+       times on each takes the library's solve from 5 to about 17.5 minutes
+       with no limit firing.
+     - The library's total work is committed (``LIBRARY_WORK``), and
+       ``make`` fails past twice that figure, naming the three largest
+       models.
+     - The build tests (201 against a total of 100 fails, 200 passes, the
+       largest named in either order) and the CLI test in which the two
+       two-unit test circuits pass at half their work rounded up and fail one
+       thousandth below it.
+   * - 43
+     - low
+     - The plan listed an unfinished cross-check in ``signoff/pending``,
+       whose locked copy admitted only ``tool:`` rows from the project.
+     - The locked list admits the project's own misses under
+       ``switchslice:miss:*``, one row each with its reason.
+     - ``signoff lock`` in CI. ``signoff run`` refuses a narrowed row of that
+       key, so each miss stands as a comment row with a ``tool:`` note above
+       it, which ``benches/pending.py`` reads for the corner and solver
+       benches (tests in ``benches/tests`` and ``solver/tests``).
+   * - 44
+     - low
+     - The template said one or two units for the central cells, but
+       booth_sel_1 needs three and fa_1 has more fingers than two units hold.
+     - One to three units; an odd height has substrate at the bottom and
+       n-well at the top, as one unit has.
+     - Not built yet. The crate maps a unit's edge rows for any height (the
+       unit test of edge 1 on row 0 of units 1 and 2), and booth_sel_1, to be
+       drawn three units tall, will be covered by signoff's lone-cell DRC and
+       by the band-parity rule of ``switchslice check``, neither of which is
+       built yet.
+
