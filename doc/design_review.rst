@@ -808,9 +808,9 @@ in full.
        booth_sel_1 needs three and fa_1 has more fingers than two units hold.
      - One to three units; an odd height has substrate at the bottom and
        n-well at the top, as one unit has.
-     - Not built yet. The crate maps a unit's edge rows for any height (the
-       unit test of edge 1 on row 0 of units 1 and 2), and booth_sel_1, to be
-       drawn three units tall, will be covered by signoff's lone-cell DRC and
-       by the band-parity rule of ``switchslice check``, neither of which is
-       built yet.
+     - Not built yet. The crate maps the edge rows of any height (a unit
+       test puts edge 1 on local row 0 of units 1 and 2). booth_sel_1, to be
+       drawn three units tall, will be covered by signoff's lone-cell DRC
+       once drawn and by the band-parity rule of ``switchslice check``, which
+       is not written yet.
 
