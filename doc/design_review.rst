@@ -814,3 +814,92 @@ in full.
        once drawn and by the band-parity rule of ``switchslice check``, which
        is not written yet.
 
+
+Review of the supply crossings
+------------------------------
+
+Building the unit models showed that the unit models of the two two-unit test
+circuits were 8 and 6 edges longer than their whole-cell optima, because each
+unit had to reach its own rail where the whole cell shared one route across
+the edge. The plan was extended so that a supply may cross with a joining
+unit, in a ranked order, and the whole-cell models kept the edge-row rules.
+One reviewer saw only the plan's generator section and the specification,
+working by reading and arithmetic, and its findings are below with what was
+done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 28 30
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 45
+     - high
+     - A measured pull-up path that starts at a crossing fed from the other
+       unit leaves out the route beyond it, so the balance stage reports and
+       optimises a path that is too short.
+     - The balance unit waits for the joining unit, and the route from the
+       rail to the crossing along that unit's tree, with the crossing wire,
+       becomes the resistance of the root arc onto the fed end. Where that
+       route comes back through a crossing the balance unit joins, the fed
+       end hangs from that crossing's end over an arc of that resistance.
+       Where neither holds, no measured path may start at the end. A signal
+       net with a measured path may not cross.
+     - The unit test of a route of nine li1 edges, an mcon and a met1 edge
+       (240.0 ohm by hand, 2,400 in tenths) and of a route that stops short
+       of the rail. mux2p_1's balance of 125.9 ohm, which now includes the
+       feed of MP5 from unit 0 (11.7 ohm was measured over unit 1 alone).
+       twounit_buf, fed back and forth across one edge, at gap 0 with a
+       balance of 77.1 ohm.
+   * - 46
+     - medium
+     - The whole-cell gap model allowed layouts no plan can express (a
+       signal net crossing twice or detouring through the other unit, li1
+       across the edge on a rail track), so a gap could show with nothing
+       wrong.
+     - With every finger placed, the whole-cell model holds each signal net
+       to one crossing of each edge where it has terminals on both sides and
+       none otherwise, and no li1 crosses on a rail track.
+     - The grid test of the rail tracks, and the gap rows of
+       ``reports/solver.md``.
+   * - 47
+     - medium
+     - The rank rule depends on the order of the plan, and nothing checks it,
+       so a plan copied in track order can list a crossing after the one that
+       feeds it.
+     - ``switchslice gap`` prints the whole-cell crossings in rank order
+       (each after those on its path to the rail), and each module keeps its
+       plan as an ordered list. The dependency is known only from a
+       solution, so the crate does not refuse a wrong order; it shows as a
+       nonzero gap or as a unit that fails with its cell, unit and stage.
+     - Open as a static check. twounit_buf's plan was first written in track
+       order and gave a gap of 2,041, which the reordered plan closes.
+   * - 48
+     - medium
+     - An end fed into a unit that has no terminal of that supply, or one
+       left unused, becomes a stub that only adds length.
+     - The crate refuses a supply crossing that feeds a unit without a
+       terminal of that supply, and every fed end has at least one child in
+       its unit's model, in both stages.
+     - The unit test of a VGND crossing into a unit whose only VGND finger
+       was moved off it. The refusals of a supply crossing without a joining
+       unit, with one not beside its edge, and of a signal crossing with one.
+   * - 49
+     - low
+     - The gap solve has no stated limit, and the new unit models need their
+       limits measured again.
+     - The gap solve's limit is four times the ``whole/length`` work that the
+       module states, as for any stage. The unit limits and the library
+       total were measured again with the changes above.
+     - The benchmark work in each cell module and ``LIBRARY_WORK``, from the
+       build named in ``reports/solver.md``.
+   * - 50
+     - low
+     - The specification's wording of the joining unit, the fed unit and the
+       extra roots could be misread, and it did not say that the plan's
+       order matters.
+     - Reworded in ``doc/spec.rst`` (ports and boundary plans, unit models).
+     - This text.

@@ -105,8 +105,6 @@ MACRO mux2p_1
             RECT 1.105 2.465 1.275 2.975 ;
             RECT 1.105 2.805 1.275 2.975 ;
             RECT 1.105 2.805 1.615 2.975 ;
-            RECT 1.105 3.145 1.275 3.315 ;
-            RECT 1.105 3.145 1.275 3.655 ;
             RECT 1.105 3.485 1.275 3.655 ;
             RECT 1.105 3.485 1.275 3.995 ;
             RECT 1.105 3.825 1.275 3.995 ;
@@ -142,6 +140,8 @@ MACRO mux2p_1
             RECT 1.445 4.165 1.615 4.675 ;
             RECT 1.445 4.165 1.955 4.335 ;
             RECT 1.445 4.505 1.615 4.675 ;
+            RECT 1.445 4.845 1.615 5.015 ;
+            RECT 1.445 4.845 1.955 5.015 ;
             RECT 1.785 0.085 1.955 0.255 ;
             RECT 1.785 0.085 2.295 0.255 ;
             RECT 1.785 0.425 1.955 0.595 ;
@@ -178,8 +178,8 @@ MACRO mux2p_1
             RECT 2.125 2.465 2.635 2.635 ;
             RECT 2.125 3.825 2.295 3.995 ;
             RECT 2.125 3.825 2.295 4.335 ;
-            RECT 2.125 3.825 2.635 3.995 ;
             RECT 2.125 4.165 2.295 4.335 ;
+            RECT 2.125 4.165 2.635 4.335 ;
             RECT 2.465 0.085 2.635 0.255 ;
             RECT 2.465 0.085 2.635 0.595 ;
             RECT 2.465 0.425 2.635 0.595 ;
@@ -197,8 +197,8 @@ MACRO mux2p_1
             RECT 2.465 3.145 2.635 3.315 ;
             RECT 2.465 3.145 2.635 3.655 ;
             RECT 2.465 3.485 2.635 3.655 ;
-            RECT 2.465 3.825 2.635 3.995 ;
-            RECT 2.465 3.825 2.975 3.995 ;
+            RECT 2.465 4.165 2.635 4.335 ;
+            RECT 2.465 4.165 2.975 4.335 ;
             RECT 2.465 4.505 2.635 4.675 ;
             RECT 2.465 4.505 2.635 5.015 ;
             RECT 2.465 4.845 2.635 5.015 ;
@@ -243,7 +243,7 @@ MACRO mux2p_1
             RECT 0.78 4.86 0.92 5 ;
             RECT 0.78 4.86 1.26 5 ;
             RECT 1.075 0.705 1.305 0.995 ;
-            RECT 1.075 3.085 1.305 3.375 ;
+            RECT 1.075 3.425 1.305 3.715 ;
             RECT 1.12 0.78 1.26 0.92 ;
             RECT 1.12 0.78 1.6 0.92 ;
             RECT 1.12 1.46 1.26 1.6 ;
@@ -256,9 +256,12 @@ MACRO mux2p_1
             RECT 1.12 2.82 1.26 2.96 ;
             RECT 1.12 2.82 1.26 3.3 ;
             RECT 1.12 3.16 1.26 3.3 ;
+            RECT 1.12 3.16 1.26 3.64 ;
+            RECT 1.12 3.5 1.26 3.64 ;
             RECT 1.12 4.86 1.26 5 ;
             RECT 1.12 4.86 1.6 5 ;
             RECT 1.415 2.065 1.645 2.355 ;
+            RECT 1.415 4.785 1.645 5.075 ;
             RECT 1.46 0.78 1.6 0.92 ;
             RECT 1.46 0.78 1.6 1.26 ;
             RECT 1.46 1.12 1.6 1.26 ;
@@ -267,15 +270,12 @@ MACRO mux2p_1
             RECT 1.46 1.46 1.94 1.6 ;
             RECT 1.46 2.14 1.6 2.28 ;
             RECT 1.46 4.86 1.6 5 ;
-            RECT 1.46 4.86 1.94 5 ;
-            RECT 1.755 4.785 1.985 5.075 ;
             RECT 1.8 1.12 1.94 1.26 ;
             RECT 1.8 1.12 2.28 1.26 ;
             RECT 1.8 1.46 1.94 1.6 ;
             RECT 1.8 1.46 1.94 1.94 ;
             RECT 1.8 1.8 1.94 1.94 ;
             RECT 1.8 1.8 2.28 1.94 ;
-            RECT 1.8 4.86 1.94 5 ;
             RECT 2.095 1.045 2.325 1.335 ;
             RECT 2.14 1.12 2.28 1.26 ;
             RECT 2.14 1.8 2.28 1.94 ;

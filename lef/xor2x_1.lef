@@ -75,8 +75,6 @@ MACRO xor2x_1
     END XN
     OBS
         LAYER li1 ;
-            RECT -0.085 0.765 0.255 0.935 ;
-            RECT 0.085 0.765 0.595 0.935 ;
             RECT 0.425 0.425 0.595 0.595 ;
             RECT 0.425 0.425 0.595 0.935 ;
             RECT 0.425 0.765 0.595 0.935 ;
@@ -100,9 +98,11 @@ MACRO xor2x_1
             RECT 0.765 3.825 0.935 3.995 ;
             RECT 0.765 3.825 0.935 4.335 ;
             RECT 0.765 4.165 0.935 4.335 ;
+            RECT 1.105 0.085 1.275 0.255 ;
+            RECT 1.105 0.085 1.275 0.595 ;
+            RECT 1.105 0.085 1.615 0.255 ;
             RECT 1.105 0.425 1.275 0.595 ;
             RECT 1.105 0.425 1.275 0.935 ;
-            RECT 1.105 0.425 1.615 0.595 ;
             RECT 1.105 0.765 1.275 0.935 ;
             RECT 1.105 1.105 1.275 1.275 ;
             RECT 1.105 1.105 1.615 1.275 ;
@@ -123,9 +123,7 @@ MACRO xor2x_1
             RECT 1.105 4.505 1.275 5.015 ;
             RECT 1.105 4.845 1.275 5.015 ;
             RECT 1.445 0.085 1.615 0.255 ;
-            RECT 1.445 0.085 1.615 0.595 ;
             RECT 1.445 0.085 1.955 0.255 ;
-            RECT 1.445 0.425 1.615 0.595 ;
             RECT 1.445 0.765 1.615 0.935 ;
             RECT 1.445 0.765 1.615 1.275 ;
             RECT 1.445 0.765 1.955 0.935 ;
@@ -209,9 +207,7 @@ MACRO xor2x_1
             RECT 2.465 4.505 2.635 5.015 ;
             RECT 2.465 4.845 2.635 5.015 ;
             RECT 2.805 0.085 2.975 0.255 ;
-            RECT 2.805 0.085 2.975 0.595 ;
-            RECT 2.805 0.425 2.975 0.595 ;
-            RECT 2.805 0.425 3.315 0.595 ;
+            RECT 2.805 0.085 3.315 0.255 ;
             RECT 2.805 0.765 2.975 0.935 ;
             RECT 2.805 0.765 2.975 1.275 ;
             RECT 2.805 1.105 2.975 1.275 ;
@@ -233,6 +229,8 @@ MACRO xor2x_1
             RECT 2.805 3.825 2.975 3.995 ;
             RECT 2.805 3.825 2.975 4.335 ;
             RECT 2.805 4.165 2.975 4.335 ;
+            RECT 3.145 0.085 3.315 0.255 ;
+            RECT 3.145 0.085 3.315 0.595 ;
             RECT 3.145 0.425 3.315 0.595 ;
             RECT 3.145 0.425 3.315 0.935 ;
             RECT 3.145 0.765 3.315 0.935 ;
@@ -250,7 +248,10 @@ MACRO xor2x_1
             RECT 3.145 4.505 3.315 5.015 ;
             RECT 3.145 4.845 3.315 5.015 ;
         LAYER met1 ;
+            RECT 0.1 0.44 0.58 0.58 ;
             RECT 0.1 4.86 0.58 5 ;
+            RECT 0.395 0.365 0.625 0.655 ;
+            RECT 0.44 0.44 0.58 0.58 ;
             RECT 0.44 4.86 0.58 5 ;
             RECT 0.44 4.86 0.92 5 ;
             RECT 0.735 4.105 0.965 4.395 ;

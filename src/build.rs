@@ -267,19 +267,76 @@ struct Solved {
     figures: UnitFigures,
 }
 
-/// The unit models of a cell, each emitted with its root bound.
-fn unit_tasks(job: usize, spec: &SliceSpec) -> Result<Vec<Task>, String> {
-    let mut out = Vec::new();
-    for unit in units::split(spec)? {
-        let emitted = slice::emit_unit(&unit)?;
-        let nets = emitted.nets.clone();
-        let placed: Vec<_> = units::placement(&unit.spec)?;
-        let refs: Vec<_> = placed.iter().map(|(d, p)| (d, *p)).collect();
-        let bound = Router::with_ends(&unit.spec, &nets, &unit.ends).detail(&refs).total;
-        let weight = unit.spec.work.iter().map(|(_, n)| n).sum();
-        out.push(Task { job, unit, emitted, bound, weight });
+/// A unit model emitted with its root bound.
+fn task_of(job: usize, unit: UnitModel) -> Result<Task, String> {
+    let emitted = slice::emit_unit(&unit)?;
+    let nets = emitted.nets.clone();
+    let placed: Vec<_> = units::placement(&unit.spec)?;
+    let refs: Vec<_> = placed.iter().map(|(d, p)| (d, *p)).collect();
+    let bound = Router::with_ends(&unit.spec, &nets, &unit.ends).detail(&refs).total;
+    let weight = unit.spec.work.iter().map(|(_, n)| n).sum();
+    Ok(Task { job, unit, emitted, bound, weight })
+}
+
+/// Fill in the feed resistance of each end that feeds a unit, from the solved unit that joins it.
+fn with_feeds(mut unit: UnitModel, solved: &[(i64, &Emitted, &Solution)]) -> Result<UnitModel, String> {
+    let mine = unit.ends.clone();
+    for e in unit.ends.iter_mut().filter(|e| e.feeds) {
+        let joining = if unit.unit == e.edge { e.edge + 1 } else { e.edge };
+        let Some((_, emitted, sol)) = solved.iter().find(|(u, _, _)| *u == joining) else {
+            return Err(format!("{}: unit {} waits on unit {joining}, which was not solved", unit.cell, unit.unit));
+        };
+        let Some(there) = emitted.ends.iter().find(|x| !x.feeds && x.net == e.net && x.edge == e.edge && x.at.0 == e.at.0 && x.plane == e.plane) else {
+            return Err(format!("{}: unit {joining} has no end of {} on track {}", unit.cell, e.net, e.at.0));
+        };
+        e.feed = units::feed_of(emitted, sol, there, &mine);
     }
-    Ok(out)
+    Ok(unit)
+}
+
+/// Solve queued work, `workers` at a time, each worker with its own shim session.
+fn run_queue<T: Sync, R: Send>(items: &[T], workers: usize, work: impl Fn(&T, &mut Option<Session>) -> R + Sync) -> Vec<R> {
+    let results: Vec<Mutex<Option<R>>> = items.iter().map(|_| Mutex::new(None)).collect();
+    let next = AtomicUsize::new(0);
+    std::thread::scope(|scope| {
+        for _ in 0..workers.min(items.len()).max(1) {
+            scope.spawn(|| {
+                let mut session: Option<Session> = None;
+                loop {
+                    let i = next.fetch_add(1, Ordering::SeqCst);
+                    let Some(item) = items.get(i) else { break };
+                    let result = work(item, &mut session);
+                    *results[i].lock().unwrap() = Some(result);
+                }
+            });
+        }
+    });
+    results.into_iter().map(|m| m.into_inner().unwrap().expect("every item ran")).collect()
+}
+
+/// Solve one unit model with a worker's session, starting the shim when the worker has none.
+fn solve_queued(task: &Task, session: &mut Option<Session>, solver: &Solver, out: &Path) -> Result<Solved, String> {
+    if session.is_none() {
+        *session = Some(solver.start().map_err(|e| format!("{}: unit {}: {e}", task.unit.cell, task.unit.unit))?);
+    }
+    let result = solve_unit(task, session.as_mut().unwrap(), out);
+    if result.is_err() {
+        // a shim that failed may be in any state, so the next model gets a new one
+        *session = None;
+    }
+    result
+}
+
+/// What the queue holds: a searched cell, or a unit model.
+enum Work<'a> {
+    Search(&'a Job, &'a SliceSpec),
+    Unit(Task),
+}
+
+/// What the queue gave for each piece of work.
+enum Answer {
+    Search(Result<(), String>),
+    Unit(Result<Solved, String>),
 }
 
 /// Solve one unit model in its own scratch folder.
@@ -452,72 +509,88 @@ pub fn build_jobs(jobs: &[Job], out: &Path, solver: &Solver, workers: usize, com
     let mut failures: Vec<String> = Vec::new();
     let mut broken = vec![false; jobs.len()];
 
-    // emit every unit model, the largest first in the queue
-    let mut tasks: Vec<Task> = Vec::new();
+    // emit every unit model, the largest first in the queue; a unit whose balance stage measures
+    // a supply fed from another unit waits for that unit
+    let mut first: Vec<Work> = Vec::new();
+    let mut waiting: Vec<(usize, UnitModel)> = Vec::new();
     for (i, job) in jobs.iter().enumerate() {
-        if let Plan::Units(spec) = &job.plan {
-            match unit_tasks(i, spec) {
-                Ok(t) => tasks.extend(t),
-                Err(e) => {
-                    failures.push(if e.starts_with(&format!("{}: ", job.name)) { e } else { format!("{}: {e}", job.name) });
-                    broken[i] = true;
+        let emitted = match &job.plan {
+            Plan::Units(spec) => units::split(spec).and_then(|list| {
+                for unit in list {
+                    if unit.needs_feeds() {
+                        waiting.push((i, unit));
+                    } else {
+                        first.push(Work::Unit(task_of(i, unit)?));
+                    }
                 }
+                Ok(())
+            }),
+            Plan::Search(spec) => {
+                first.push(Work::Search(job, spec));
+                Ok(())
+            }
+            Plan::Drawn(_) => Ok(()),
+        };
+        if let Err(e) = emitted {
+            failures.push(if e.starts_with(&format!("{}: ", job.name)) { e } else { format!("{}: {e}", job.name) });
+            broken[i] = true;
+        }
+    }
+    let weight = |w: &Work| match w {
+        Work::Search(..) => i64::MAX,
+        Work::Unit(t) => t.weight,
+    };
+    let name = |w: &Work| match w {
+        Work::Search(job, _) => job.name.clone(),
+        Work::Unit(t) => t.unit.name(),
+    };
+    first.sort_by(|a, b| weight(b).cmp(&weight(a)).then(name(a).cmp(&name(b))));
+
+    // solve them, with searched cells in the same queue
+    let answers = run_queue(&first, workers, |w, session| match w {
+        Work::Search(job, spec) => Answer::Search(write_views(job, out, |scratch| searched(job, spec, scratch, solver))),
+        Work::Unit(t) => Answer::Unit(solve_queued(t, session, solver, out)),
+    });
+    let mut tasks: Vec<Task> = Vec::new();
+    let mut results: Vec<Option<Result<Solved, String>>> = Vec::new();
+    for (w, answer) in first.into_iter().zip(answers) {
+        match (w, answer) {
+            (Work::Search(job, _), Answer::Search(Ok(()))) => println!("switchslice: {}: views written to {}", job.name, out.display()),
+            (Work::Search(_, _), Answer::Search(Err(e))) => failures.push(e),
+            (Work::Unit(t), Answer::Unit(r)) => {
+                tasks.push(t);
+                results.push(Some(r));
+            }
+            _ => unreachable!("each answer matches its work"),
+        }
+    }
+
+    // then the units that wait, with the feeds of the units they wait on
+    let mut second: Vec<Task> = Vec::new();
+    for (i, unit) in waiting {
+        let solved: Vec<(i64, &Emitted, &Solution)> = tasks
+            .iter()
+            .zip(&results)
+            .filter(|(t, _)| t.job == i)
+            .filter_map(|(t, r)| r.as_ref().and_then(|r| r.as_ref().ok()).map(|s| (t.unit.unit, &t.emitted, &s.solution)))
+            .collect();
+        let cell = unit.cell.clone();
+        let number = unit.unit;
+        match with_feeds(unit, &solved).and_then(|u| task_of(i, u)) {
+            Ok(t) => second.push(t),
+            Err(e) => {
+                failures.push(if e.starts_with(&format!("{cell}: ")) { e } else { format!("{cell}: unit {number}: {e}") });
+                broken[i] = true;
             }
         }
     }
-    tasks.sort_by(|a, b| b.weight.cmp(&a.weight).then(a.unit.name().cmp(&b.unit.name())));
-
-    // solve them, with searched cells in the same queue
-    let searches: Vec<usize> = (0..jobs.len()).filter(|&i| matches!(jobs[i].plan, Plan::Search(_))).collect();
-    let solved: Vec<Mutex<Option<Result<Solved, String>>>> = tasks.iter().map(|_| Mutex::new(None)).collect();
-    let search_done: Vec<Mutex<Option<Result<(), String>>>> = searches.iter().map(|_| Mutex::new(None)).collect();
-    let next = AtomicUsize::new(0);
-    let count = tasks.len() + searches.len();
-    std::thread::scope(|scope| {
-        for _ in 0..workers.min(count).max(1) {
-            scope.spawn(|| {
-                let mut session: Option<Session> = None;
-                loop {
-                    let i = next.fetch_add(1, Ordering::SeqCst);
-                    if i >= count {
-                        break;
-                    }
-                    if i < searches.len() {
-                        let job = &jobs[searches[i]];
-                        let Plan::Search(spec) = &job.plan else { unreachable!() };
-                        let result = write_views(job, out, |scratch| searched(job, spec, scratch, solver));
-                        *search_done[i].lock().unwrap() = Some(result);
-                        continue;
-                    }
-                    let t = &tasks[i - searches.len()];
-                    if session.is_none() {
-                        match solver.start() {
-                            Ok(s) => session = Some(s),
-                            Err(e) => {
-                                *solved[i - searches.len()].lock().unwrap() = Some(Err(format!("{}: unit {}: {e}", t.unit.cell, t.unit.unit)));
-                                continue;
-                            }
-                        }
-                    }
-                    let result = solve_unit(t, session.as_mut().unwrap(), out);
-                    if result.is_err() {
-                        // a shim that failed may be in any state, so the next model gets a new one
-                        session = None;
-                    }
-                    *solved[i - searches.len()].lock().unwrap() = Some(result);
-                }
-            });
-        }
-    });
-    for (k, &i) in searches.iter().enumerate() {
-        match search_done[k].lock().unwrap().take().expect("every search ran") {
-            Ok(()) => println!("switchslice: {}: views written to {}", jobs[i].name, out.display()),
-            Err(e) => failures.push(e),
-        }
+    let answers = run_queue(&second, workers, |t, session| solve_queued(t, session, solver, out));
+    for (t, r) in second.into_iter().zip(answers) {
+        tasks.push(t);
+        results.push(Some(r));
     }
 
     // join each cell's units and write its views
-    let mut results: Vec<Option<Result<Solved, String>>> = solved.into_iter().map(|m| m.into_inner().unwrap()).collect();
     let mut spent: Vec<(String, i64)> = Vec::new();
     for (i, job) in jobs.iter().enumerate() {
         if broken[i] || matches!(job.plan, Plan::Search(_)) {
@@ -677,7 +750,17 @@ pub fn gap(job: &Job, out: &Path, solver: &Solver) -> Result<Gap, String> {
         println!("switchslice: {name}: whole cell crosses {} on {} track {} of edge {}", x.net, x.plane.name(), x.track, x.edge);
     }
     let mut unit_length = EDGE * spec.crossings.len() as i64;
-    for t in unit_tasks(0, spec)? {
+    let (waiting, first): (Vec<UnitModel>, Vec<UnitModel>) = units::split(spec)?.into_iter().partition(|u| u.needs_feeds());
+    let mut solved: Vec<(i64, Emitted, Solution)> = Vec::new();
+    for unit in first {
+        let t = task_of(0, unit)?;
+        let s = solve_unit(&t, &mut session, out)?;
+        unit_length += s.figures.stages[0].objective;
+        solved.push((t.unit.unit, t.emitted, s.solution));
+    }
+    let refs: Vec<(i64, &Emitted, &Solution)> = solved.iter().map(|(u, e, s)| (*u, e, s)).collect();
+    for unit in waiting {
+        let t = task_of(0, with_feeds(unit, &refs)?)?;
         let s = solve_unit(&t, &mut session, out)?;
         unit_length += s.figures.stages[0].objective;
     }

@@ -45,8 +45,8 @@ pub fn spec() -> SliceSpec {
         balance: super::output_balance("MP5", "MN5"),
         work: vec![
             ("unit0/length".into(), 4_200),
-            ("unit1/length".into(), 4_176),
-            ("unit1/balance".into(), 3_159),
+            ("unit1/length".into(), 3_373),
+            ("unit1/balance".into(), 2_516),
             ("whole/length".into(), 226_167),
         ],
         crossings: super::crossings(CROSSINGS),

@@ -45,7 +45,7 @@ pub fn spec() -> SliceSpec {
         hints: super::hints(HINTS),
         balance: super::output_balance("MP5", "MN5"),
         work: vec![
-            ("unit0/length".into(), 2_853),
+            ("unit0/length".into(), 2_840),
             ("unit1/length".into(), 3_561),
             ("unit1/balance".into(), 1_986),
             ("whole/length".into(), 282_900),

@@ -740,7 +740,7 @@ mod tests {
         println!("test: bounds of hinted placements against their proved optima");
 
         // optima proved by CP-SAT in reports/solver.md
-        for (name, optimum) in [("slices/inv_1", 8_164), ("slices/twounit_inv", 16_665), ("slices/twounit_buf", 18_709)] {
+        for (name, optimum) in [("slices/inv_1", 8_164), ("slices/twounit_inv", 17_005), ("slices/twounit_buf", 18_709)] {
             let spec = case(name);
             let nets = routed_nets(&spec);
             let mut router = Router::new(&spec, &nets);

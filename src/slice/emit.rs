@@ -14,7 +14,15 @@ use std::collections::BTreeMap;
 /// where whole ohms would round it to nothing.
 const R_LI1_EDGE: i64 = (12_800 * MET1_PITCH / LI_WIDTH + 50) / 100;
 const R_MET1_EDGE: i64 = (125 * MET1_PITCH / MET1_WIDTH + 50) / 100;
-const R_MCON: i64 = (9_300 + 50) / 100;
+pub const R_MCON: i64 = (9_300 + 50) / 100;
+
+/// Resistance of one wire edge of a plane, in tenths of an ohm.
+pub fn ohms(plane: Plane) -> i64 {
+    match plane {
+        Plane::Li => R_LI1_EDGE,
+        Plane::M1 => R_MET1_EDGE,
+    }
+}
 
 /// The model of one cell, with what the decoder needs to read it back.
 #[derive(Clone)]
@@ -79,8 +87,12 @@ type Reach = Vec<(Vertex, Option<Terms>)>;
 struct Terminal {
     labels: Vec<String>,
     plane: Plane,
-    /// The rank of a supply crossing that this unit joins to its rail.
+    /// The end of a supply crossing that this unit joins to its rail, with its rank: it must not
+    /// be reached through an end that feeds the unit with this rank or a later one.
     from_rail: Option<usize>,
+    /// A supply terminal whose path the balance stage measures: it must not be reached through an
+    /// end whose feed resistance is unknown.
+    measured: bool,
     at: Reach,
     /// The terminal's vertices at each of its places, with that place's variable (none when fixed).
     strips: Vec<(Option<usize>, Vec<Vertex>)>,
@@ -201,6 +213,7 @@ fn emit_with(spec: &SliceSpec, within: Option<&Within>, ends: &[End], balance: b
     let pads = pads(&mut cx);
     met1_pad_spacing(&mut cx, &pads);
     mcon_spacing(&mut cx);
+    plan_crossings(&mut cx);
     let paths = routing(&mut cx, &cover)?;
     stages(&mut cx, &paths, balance)?;
     Ok(Emitted {
@@ -566,6 +579,29 @@ fn mcon_spacing(cx: &mut Ctx) {
     }
 }
 
+/// In a whole-cell model with every finger placed, each signal net crosses each inner unit edge
+/// exactly as often as a boundary plan could make it: once where it has terminals on both sides,
+/// and never otherwise, so the optimum is one that unit models can reach.
+fn plan_crossings(cx: &mut Ctx) {
+    let grid = cx.grid;
+    if grid.units < 2 || !placement_fixed(cx) {
+        return;
+    }
+    for edge in 0..grid.units - 1 {
+        let (a, b) = (edge * UNIT_ROWS + UNIT_ROWS - 1, (edge + 1) * UNIT_ROWS);
+        for n in cx.nets.clone() {
+            if n == "VGND" || n == "VPWR" {
+                continue;
+            }
+            let Some(need) = super::units::needs_crossing(cx.spec, &n, edge) else { return };
+            let names: Vec<String> =
+                (1..BIT_TRACKS - 1).flat_map(|k| [Plane::Li, Plane::M1].map(|p| wire(p, (k, a), (k, b), &n))).collect();
+            let terms = cx.sum(names);
+            cx.m.eq("plan_crossing", terms, need as i64);
+        }
+    }
+}
+
 /// Terminal groups of a net, merged where fixed places put two pins on the same vertices.
 fn terminals(cx: &Ctx, net: &str) -> Vec<Terminal> {
     let grid = cx.grid;
@@ -577,6 +613,7 @@ fn terminals(cx: &Ctx, net: &str) -> Vec<Terminal> {
             labels: vec![format!("edge{}.{}{}", e.edge, e.plane.name(), e.at.0)],
             plane: e.plane,
             from_rail: (net == "VGND" || net == "VPWR").then_some(e.rank),
+            measured: false,
             at: vec![(e.at, None)],
             strips: vec![(None, vec![e.at])],
         });
@@ -602,7 +639,7 @@ fn terminals(cx: &Ctx, net: &str) -> Vec<Terminal> {
             let at: Reach = at.into_iter().map(|(v, t)| (v, if fixed { None } else { Some(t) })).collect();
             match out.iter_mut().find(|t| fixed && t.plane == Plane::Li && t.at == at) {
                 Some(t) => t.labels.push(label),
-                None => out.push(Terminal { labels: vec![label], plane: Plane::Li, from_rail: None, at, strips }),
+                None => out.push(Terminal { labels: vec![label], plane: Plane::Li, from_rail: None, measured: false, at, strips }),
             }
         }
     }
@@ -635,27 +672,35 @@ fn net_arcs(cx: &mut Ctx, net: &str, root: Option<&Terminal>) -> Vec<Arc> {
     }
 
     // root arcs: onto every rail vertex, onto the port pad, or onto the first terminal
-    let mut roots: Vec<(Node, Option<Terms>, String)> = Vec::new();
+    let mut roots: Vec<(Node, Option<Terms>, String, i64)> = Vec::new();
     if let Some(k) = [(0, "VGND"), (BIT_TRACKS - 1, "VPWR")].iter().find(|r| r.1 == net).map(|r| r.0) {
         for j in 0..grid.rows {
-            roots.push((Node::At(Plane::M1, (k, j)), None, v_name((k, j))));
+            roots.push((Node::At(Plane::M1, (k, j)), None, v_name((k, j)), 0));
         }
-        for e in cx.ends.iter().filter(|e| e.net == net && e.feeds) {
-            roots.push((Node::At(e.plane, e.at), None, format!("{}_{}", e.plane.name(), v_name(e.at))));
+        for e in cx.ends.iter().filter(|e| e.net == net && e.feeds && e.feed.as_ref().map_or(true, |f| f.via.is_none())) {
+            // the route beyond the end counts in a measured path
+            let label = format!("{}_{}", e.plane.name(), v_name(e.at));
+            roots.push((Node::At(e.plane, e.at), None, label, e.feed.as_ref().map_or(0, |f| f.ohms)));
         }
     } else if cx.ports.iter().any(|p| p == net) {
         for v in grid.vertices() {
             if let Some(p) = cx.id(&port(v, net)) {
-                roots.push((Node::At(Plane::M1, v), Some(vec![(p, 1)]), v_name(v)));
+                roots.push((Node::At(Plane::M1, v), Some(vec![(p, 1)]), v_name(v), 0));
             }
         }
     } else if let Some(t) = root {
         for (v, places) in &t.at {
-            roots.push((Node::At(t.plane, *v), places.clone(), v_name(*v)));
+            roots.push((Node::At(t.plane, *v), places.clone(), v_name(*v), 0));
         }
     }
+    // An end fed through one of this unit's own ends hangs from that end, over the route beyond.
+    for e in cx.ends.iter().filter(|e| e.net == net && e.feeds) {
+        let Some(super::units::Feed { ohms, via: Some((plane, v)) }) = e.feed else { continue };
+        let var = cx.m.boolean(format!("r_{}_{}_via_{}_{}_{net}", e.plane.name(), v_name(e.at), plane.name(), v_name(v)));
+        arcs.push(Arc { from: Node::At(plane, v), to: Node::At(e.plane, e.at), var, ohms });
+    }
     let mut one_root = Vec::new();
-    for (to, bound, label) in roots {
+    for (to, bound, label, ohms) in roots {
         let r = cx.m.boolean(format!("r_{label}_{net}"));
         if let Some(bound) = bound {
             let mut t: Terms = vec![(r, 1)];
@@ -663,10 +708,17 @@ fn net_arcs(cx: &mut Ctx, net: &str, root: Option<&Terminal>) -> Vec<Arc> {
             cx.m.le("root_cap", t, 0);
         }
         one_root.push((r, 1));
-        arcs.push(Arc { from: Node::Root, to, var: r, ohms: 0 });
+        arcs.push(Arc { from: Node::Root, to, var: r, ohms });
     }
     if root.is_some() {
         cx.m.le("one_root", one_root, 1);
+    }
+
+    // an end that feeds the unit carries the supply on, so it is never a stub
+    for e in cx.ends.iter().filter(|e| e.net == net && e.feeds) {
+        let node = Node::At(e.plane, e.at);
+        let children: Terms = arcs.iter().filter(|a| a.from == node).map(|a| (a.var, 1)).collect();
+        cx.m.ge("feeds", children, 1);
     }
 
     // one parent a vertex
@@ -702,10 +754,12 @@ fn commodity(cx: &mut Ctx, name: &str, arcs: &[Arc], sink: &Terminal) -> Terms {
     // A supply that leaves the unit reaches it from the rail here, or through a supply crossing
     // ranked before it. Were it to come through a later one, two units could each hang it from
     // the other and leave it off the rail.
-    if let Some(rank) = sink.from_rail {
+    // A measured path through an end must carry the resistance of the route beyond it.
+    if sink.from_rail.is_some() || sink.measured {
+        let barred = |e: &End| sink.from_rail.is_some_and(|rank| e.rank >= rank) || (sink.measured && e.feed.is_none());
         for (i, a) in arcs.iter().enumerate() {
             let Node::At(plane, v) = a.to else { continue };
-            if a.from == Node::Root && cx.ends.iter().any(|e| e.feeds && e.rank >= rank && e.plane == plane && e.at == v) {
+            if a.from == Node::Root && cx.ends.iter().any(|e| e.feeds && barred(e) && e.plane == plane && e.at == v) {
                 let f = cx.id(&format!("f_{name}_{i}")).expect("declared above");
                 cx.m.eq("from_rail", vec![(f, 1)], 0);
             }
@@ -827,6 +881,22 @@ fn routing(cx: &mut Ctx, cover: &BTreeMap<(String, Vertex), Terms>) -> Result<Ve
                 continue;
             }
             let name = format!("{n}:{}", t.labels.join("+"));
+            let supply = n == "VGND" || n == "VPWR";
+            let measured = t.labels.iter().any(|l| named.contains(l));
+            let barred;
+            let t = if supply && measured {
+                barred = Terminal {
+                    from_rail: t.from_rail,
+                    measured: true,
+                    labels: t.labels.clone(),
+                    plane: t.plane,
+                    at: t.at.clone(),
+                    strips: t.strips.clone(),
+                };
+                &barred
+            } else {
+                t
+            };
             let r = commodity(cx, &name, &arcs, t);
             paths.push((t.labels.clone(), r));
         }

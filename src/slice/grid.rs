@@ -184,7 +184,15 @@ impl Grid {
     /// Whether a wire may join two neighbouring vertices: met1 beside an inner unit edge only
     /// crosses the edge or steps off it, and never runs along the row.
     pub fn wire_allowed(&self, plane: Plane, a: Vertex, b: Vertex) -> bool {
-        !(plane == Plane::M1 && a.1 == b.1 && self.inner_edge_row(a.1))
+        let along = plane == Plane::M1 && a.1 == b.1 && self.inner_edge_row(a.1);
+
+        // li1 of a rail track belongs to its rail, which needs no crossing
+        let rail_across = plane == Plane::Li
+            && a.0 == b.0
+            && (a.0 == 0 || a.0 == BIT_TRACKS - 1)
+            && self.inner_edge_row(a.1)
+            && self.inner_edge_row(b.1);
+        !(along || rail_across)
     }
 
     pub fn vertices(&self) -> Vec<Vertex> {
@@ -354,6 +362,10 @@ mod tests {
         assert!(!g.port_allowed((5, 7)) && !g.port_allowed((5, 8)) && g.port_allowed((5, 9)));
         assert!(g.wire_allowed(Plane::M1, (5, 7), (5, 8)) && g.wire_allowed(Plane::M1, (5, 6), (5, 7)));
         assert!(!g.wire_allowed(Plane::M1, (5, 7), (6, 7)) && g.wire_allowed(Plane::Li, (5, 7), (6, 7)));
+
+        // a rail's li1 stops at the inner edge, and the rail itself runs on
+        assert!(!g.wire_allowed(Plane::Li, (0, 7), (0, 8)) && g.wire_allowed(Plane::Li, (0, 6), (0, 7)));
+        assert!(g.wire_allowed(Plane::M1, (0, 7), (0, 8)) && g.wire_allowed(Plane::M1, (11, 7), (11, 8)));
         assert!(g.inner_edge_row(7) && g.inner_edge_row(8) && !g.inner_edge_row(15) && !g.inner_edge_row(0));
 
         // a shape of unit 1 lands where its rows do, inside the cell

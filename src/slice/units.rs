@@ -32,6 +32,18 @@ pub struct End {
     pub feeds: bool,
     /// The crossing's place in the plan.
     pub rank: usize,
+    /// For an end that feeds the unit, the route to it through the unit that joins it, once that
+    /// unit is solved.
+    pub feed: Option<Feed>,
+}
+
+/// The route that brings a supply to an end from the unit that joins it: its resistance in tenths
+/// of an ohm, crossing wires included, and, where that unit reaches it through an end of its own
+/// that this unit joins to the rail, this unit's vertex of that end.
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct Feed {
+    pub ohms: i64,
+    pub via: Option<(Plane, Vertex)>,
 }
 
 /// One unit of a cell, as a one-unit cell of its own with the ends of its crossings.
@@ -123,6 +135,14 @@ fn units_of(spec: &SliceSpec, placed: &[(Device, Place)], net: &str) -> BTreeSet
         out.insert(local(plan.row).0);
     }
     out
+}
+
+/// Whether a net has terminals on both sides of an inner edge, for a cell whose module places
+/// every finger; none when the placement is incomplete.
+pub fn needs_crossing(spec: &SliceSpec, net: &str, edge: i64) -> Option<bool> {
+    let placed = placement(spec).ok()?;
+    let units = units_of(spec, &placed, net);
+    Some(units.iter().any(|&u| u <= edge) && units.iter().any(|&u| u > edge))
 }
 
 /// Check the placement, the pin plan and the boundary plan of a cell routed unit by unit.
@@ -256,7 +276,19 @@ pub fn check_plan(spec: &SliceSpec) -> Result<Vec<(Device, Place)>, String> {
         }
     }
 
-    // the balance pair lies in one unit
+    // a supply crossing feeds a unit that has a terminal of that supply
+    for x in spec.crossings.iter().filter(|x| x.from.is_some()) {
+        let fed = if x.from == Some(x.edge) { x.edge + 1 } else { x.edge };
+        let used = placed.iter().any(|(d, at)| at.unit == fed && Pin::ALL.iter().any(|p| p.net(d) == x.net));
+        if !used {
+            return Err(format!(
+                "{}: the crossing of {} on track {} of edge {} feeds unit {fed}, which has no terminal of {}",
+                c.name, x.net, x.track, x.edge, x.net
+            ));
+        }
+    }
+
+    // the balance pair and the signal nets of its paths lie in one unit
     let balance_units: BTreeSet<i64> = spec
         .balance
         .terminals()
@@ -267,6 +299,16 @@ pub fn check_plan(spec: &SliceSpec) -> Result<Vec<(Device, Place)>, String> {
             "{}: the balance pair lies in units {:?}; its devices and paths must lie in one unit",
             c.name, balance_units
         ));
+    }
+    for (name, pin) in spec.balance.terminals() {
+        let Some((d, _)) = placed.iter().find(|(d, _)| &d.name == name) else { continue };
+        let net = pin.net(d);
+        if let Some(x) = spec.crossings.iter().find(|x| x.net == net && x.from.is_none()) {
+            return Err(format!(
+                "{}: {net} carries a balance path of {name} and crosses edge {}; a measured path must start in its own unit",
+                c.name, x.edge
+            ));
+        }
     }
     Ok(placed)
 }
@@ -326,6 +368,7 @@ pub fn split(spec: &SliceSpec) -> Result<Vec<UnitModel>, String> {
                 edge: x.edge,
                 feeds: x.from.is_some_and(|u| u != unit),
                 rank,
+                feed: None,
             })
             .collect();
         let unit_spec = SliceSpec {
@@ -382,6 +425,40 @@ pub fn crossings_of(e: &super::Emitted, sol: &crate::model::Solution) -> Vec<Cro
     let mut ranked: Vec<(usize, Crossing)> = out.iter().map(|x| (depth(x), x.clone())).collect();
     ranked.sort_by_key(|(d, _)| *d);
     ranked.into_iter().map(|(_, x)| x).collect()
+}
+
+impl UnitModel {
+    /// Whether the balance stage of this unit measures a supply that some of its ends feed: its
+    /// feed resistances then come from the units that join those ends.
+    pub fn needs_feeds(&self) -> bool {
+        let nets: Vec<&str> = self
+            .spec
+            .balance
+            .terminals()
+            .filter_map(|(name, pin)| self.spec.circuit.devices.iter().find(|d| &d.name == name).map(|d| pin.net(d)))
+            .collect();
+        self.ends.iter().any(|e| e.feeds && nets.contains(&e.net.as_str()))
+    }
+}
+
+/// The feed of a supply crossing's end: the route from that end in the unit that joins it, along
+/// that unit's solved tree, to the rail or to an end that this unit joins, with the crossing wires.
+/// `mine` are the ends of the unit being fed; none when the route reaches an end joined by any
+/// other unit.
+pub fn feed_of(joining: &super::Emitted, sol: &crate::model::Solution, end: &End, mine: &[End]) -> Option<Feed> {
+    let path = path_to_root(joining, sol, &end.net, (end.plane, end.at));
+    let last = *path.last()?;
+    let mut ohms = super::emit::ohms(end.plane);
+    for pair in path.windows(2) {
+        let ((pa, va), (pb, vb)) = (pair[0], pair[1]);
+        ohms += if pa == pb && va != vb { super::emit::ohms(pa) } else { super::emit::R_MCON };
+    }
+    if last.0 == Plane::M1 && (last.1 .0 == 0 || last.1 .0 == BIT_TRACKS - 1) {
+        return Some(Feed { ohms, via: None });
+    }
+    let back = joining.ends.iter().find(|x| x.feeds && x.net == end.net && (x.plane, x.at) == last)?;
+    let ours = mine.iter().find(|x| !x.feeds && x.net == back.net && x.edge == back.edge && x.plane == back.plane && x.at.0 == back.at.0)?;
+    Some(Feed { ohms: ohms + super::emit::ohms(back.plane), via: Some((ours.plane, ours.at)) })
 }
 
 /// Whether a node is the end of a crossing on the side it comes from.
@@ -511,8 +588,10 @@ mod tests {
         spec.balance = crate::cells::output_balance("MP0", "MN1");
         let error = refused(&spec);
         assert!(error.contains("balance pair lies in units {0, 1}"), "{error}");
+
+        // one unit holds the pair, and only the crossing of its output is left to refuse
         spec.balance = crate::cells::output_balance("MP1", "MN1");
-        assert!(split(&spec).is_ok());
+        assert!(!refused(&spec).contains("balance pair lies"));
     }
 
     #[test]
@@ -533,6 +612,71 @@ mod tests {
         h.slot = 2;
         let error = refused(&spec);
         assert!(error.contains("MN1 at unit 0 slot 2 breaks a grid rule beside MN0"), "{error}");
+    }
+
+    #[test]
+    fn a_feed_to_a_unit_without_the_supply_or_a_measured_crossing_net_is_refused() {
+        println!("test: a supply crossing into a unit with no terminal of it, and a balance path that crosses");
+        let mut spec = twounit();
+        spec.crossings.push(Crossing { net: "VGND".into(), edge: 0, track: 8, plane: Plane::Li, from: Some(0) });
+        assert!(split(&spec).is_ok());
+
+        // with MN1 out of unit 1's VGND, the crossing feeds nothing there
+        let mut spec = twounit();
+        spec.crossings.push(Crossing { net: "VGND".into(), edge: 0, track: 8, plane: Plane::Li, from: Some(0) });
+        let d = spec.circuit.devices.iter_mut().find(|d| d.name == "MN1").unwrap();
+        d.source = "A".into();
+        d.drain = "A".into();
+        let error = refused(&spec);
+        assert!(error.contains("feeds unit 1, which has no terminal of VGND"), "{error}");
+
+        // Y carries MP1's drain path and crosses to unit 0
+        let mut spec = twounit();
+        spec.balance = crate::cells::output_balance("MP1", "MN1");
+        spec.crossings.retain(|x| x.net != "VPWR");
+        let error = refused(&spec);
+        assert!(error.contains("Y carries a balance path of MP1 and crosses edge 0"), "{error}");
+    }
+
+    #[test]
+    fn the_feed_of_a_crossing_is_its_route_to_the_rail() {
+        println!("test: a route of nine li1 edges, one mcon and one met1 edge is 240.0 ohm");
+        let units = split(&twounit()).unwrap();
+        let e = crate::slice::emit_unit(&units[0]).unwrap();
+        let end = units[0].ends.iter().find(|x| x.net == "VPWR").unwrap().clone();
+        assert_eq!(end.at, (3, 7));
+
+        // (3,7) up to (3,6), along row 6 to track 10, up an mcon, onto the rail at track 11
+        let mut set = vec![arc_name(Plane::Li, (3, 6), (3, 7))];
+        for k in 3..10 {
+            set.push(arc_name(Plane::Li, (k + 1, 6), (k, 6)));
+        }
+        set.push("y_down_10_6_VPWR".to_string());
+        set.push(arc_name(Plane::M1, (11, 6), (10, 6)));
+        let solution = |names: &[String]| {
+            let mut values = vec![0; e.model.len()];
+            for n in names {
+                values[e.model.get(n).unwrap_or_else(|| panic!("{n} is no variable"))] = 1;
+            }
+            crate::model::Solution {
+                format: crate::model::SOLUTION_FORMAT.into(),
+                cell: e.model.cell.clone(),
+                solver: "cp-sat".into(),
+                version: "test".into(),
+                stages: Vec::new(),
+                values,
+            }
+        };
+        let feed = feed_of(&e, &solution(&set), &end, &[]).unwrap();
+        assert_eq!(feed, Feed { ohms: 256 + 7 * 256 + 256 + 93 + 3, via: None });
+
+        // a route that stops short of the rail gives no feed
+        set.pop();
+        assert_eq!(feed_of(&e, &solution(&set), &end, &[]), None);
+    }
+
+    fn arc_name(plane: Plane, from: Vertex, to: Vertex) -> String {
+        crate::slice::emit::arc(plane, from, to, "VPWR")
     }
 
     #[test]
