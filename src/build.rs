@@ -506,6 +506,7 @@ pub fn check_total(spent: &[(String, i64)], committed: i64) -> Result<(), String
 /// against which the models' work is checked.
 pub fn build_jobs(jobs: &[Job], out: &Path, solver: &Solver, workers: usize, committed: Option<i64>) -> Result<(), String> {
     std::fs::create_dir_all(out).map_err(|e| format!("{}: {e}", out.display()))?;
+    let started = std::time::Instant::now();
     let mut failures: Vec<String> = Vec::new();
     let mut broken = vec![false; jobs.len()];
 
@@ -658,7 +659,11 @@ pub fn build_jobs(jobs: &[Job], out: &Path, solver: &Solver, workers: usize, com
         eprintln!("switchslice: {f}");
     }
     let total: i64 = spent.iter().map(|(_, w)| w).sum();
-    println!("switchslice: {} unit models spent {total} thousandths of work", spent.len());
+    println!(
+        "switchslice: {} unit models spent {total} thousandths of work, {:.1} s of wall time with {workers} jobs",
+        spent.len(),
+        started.elapsed().as_secs_f64()
+    );
     if let Some(committed) = committed {
         check_total(&spent, committed)?;
     }

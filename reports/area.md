@@ -23,15 +23,28 @@ output stage need five nfets).
 
 ## Solver figures
 
-From `switchslice cells --jobs 3` on the development machine at the commit
-that adds this report (one CP-SAT worker a cell, seed 1). Each cell's
-placement is fixed by its module's hints; the placements and pin plans were
-chosen by listing placements in order of bound with the crate's search and
-solving the first few with `switchslice case`.
+From `make cells` (`switchslice cells --jobs 8`) on the development machine at
+commit 9b2a831, one CP-SAT worker a unit model, seed 1. Each module places
+every finger, each unit is its own model, and the crossings of each boundary
+plan come from the cell's whole-cell length stage. The objective of a length
+stage is in nanometres of wire plus one a contact, and a balance in tenths of
+an ohm. The wall time is each model's own, with the other models running
+beside it; the library took 64 s of wall time in that run, the crate's
+check of the build included.
 
-| Cell | Stage | Status | Objective | Runs | Conflicts | Work | Wall (s) |
-|---|---|---|---|---|---|---|---|
-| mux2p_1 | length | OPTIMAL | 32,314 | 2 | 5,597 | 66,906 | 997 for both stages |
-| mux2p_1 | balance | OPTIMAL | 15 (1.5 ohm) | 1 | 18,015 | 291,180 | |
-| xor2x_1 | length | OPTIMAL | 38,775 | 2 | 7,464 | 85,739 | 591 for both stages |
-| xor2x_1 | balance | OPTIMAL | 753 (75.3 ohm) | 1 | 2,927 | 12,166 | |
+| Unit model | Stage | Status | Objective | Conflicts | Work | Wall (s) |
+|---|---|---|---|---|---|---|
+| inv_2-u0 | length | OPTIMAL | 13,607 | 395 | 2,662 | 21.5 for both stages |
+| inv_2-u0 | balance | OPTIMAL | 1,003 (100.3 ohm) | 1,529 | 7,147 | |
+| mux2p_1-u0 | length | OPTIMAL | 17,689 | 484 | 4,200 | 12.6 |
+| mux2p_1-u1 | length | OPTIMAL | 13,265 | 560 | 3,373 | 14.7 for both stages |
+| mux2p_1-u1 | balance | OPTIMAL | 1,259 (125.9 ohm) | 861 | 2,516 | |
+| xor2x_1-u0 | length | OPTIMAL | 19,387 | 207 | 2,840 | 8.5 |
+| xor2x_1-u1 | length | OPTIMAL | 18,368 | 336 | 3,561 | 14.9 for both stages |
+| xor2x_1-u1 | balance | OPTIMAL | 750 (75.0 ohm) | 760 | 1,986 | |
+
+mux2p_1 is 32,314 long (its two units and four crossing edges) and xor2x_1
+39,115, each equal to its whole-cell optimum (`reports/solver.md`). mux2p_1's
+balance measures MP5's pull-up from the rail of unit 0, through the VPWR
+crossing that feeds unit 1; the 1.5 ohm of the whole-cell model before the
+unit models came from a balance stage that re-routed VPWR over both units.
