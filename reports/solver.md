@@ -1,88 +1,94 @@
 # Solver figures
 
-Every figure below comes from runs on the development machine (8 cores shared
-with other runs, one solver worker a run, CP-SAT 9.15.6755, seed 1), on the
-models that the crate of this change writes. Conflict counts repeat from run
-to run with one worker and a fixed seed; wall times vary with the load on the
+Every figure below comes from runs on the development machine (8 cores, one
+solver worker a model, CP-SAT 9.15.6755, seed 1), on the models that the
+crate writes at commit 7ed4c2f. Conflict counts and work repeat from run to
+run with one worker and a fixed seed; wall times vary with the load on the
 machine and are given only as a guide.
 
 ## Library
 
-`switchslice cells` (and `make`) builds each cell by the placement search of
-`doc/spec.rst`: placements in the order of their routing bound, each solved
-with every finger held and its length capped, then the balance stage on every
-placement of least length. The runs of a stage share a budget of four times
-the stage's benchmark work, in thousandths of CP-SAT's deterministic time.
-The figures are from `switchslice cells --jobs 3` on the development machine
-at the commit that adds mux2p_1 and xor2x_1, with the column-length and
-pad-bend rules in the model. Every cell's placement is fixed by its module's
-hints.
+Each cell module places every finger and gives a boundary plan, and each unit
+of a cell is routed by its own model (`doc/spec.rst`, cell generator). `make`
+solves the unit models of every cell in one queue. In `make cells` on the
+development machine (8 jobs) the five unit models spent 28,285 thousandths of
+work, the committed `LIBRARY_WORK`, and the library took 64 s of wall time,
+the crate's check of the build included; no unit model took more than 22 s.
+mux2p_1's unit 1 waits for unit 0, because its balance stage measures a
+VPWR path that comes from unit 0. The figures per unit model are those of the
+table below, which `make bench-solver` repeated to the conflict.
 
-| Cell | Units | Fingers | Placement | Variables | Constraints | Root bound | Stage | Runs | Conflicts | Work | Objective |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| inv_2 | 1 | 4 | fixed by hints | 9,316 | 12,876 | 11,904 | length | 2 | 633 | 3,579 | 13,607 |
-| inv_2 | | | | | | | balance | 1 | 2,466 | 8,210 | 1,003 |
-| mux2p_1 | 2 | 9 | fixed by hints | 40,212 | 53,211 | 30,267 | length | 2 | 5,597 | 66,906 | 32,314 |
-| mux2p_1 | | | | | | | balance | 1 | 18,015 | 291,180 | 15 |
-| xor2x_1 | 2 | 12 | fixed by hints | 43,886 | 57,767 | 36,727 | length | 2 | 7,464 | 85,739 | 38,775 |
-| xor2x_1 | | | | | | | balance | 1 | 2,927 | 12,166 | 753 |
-| tapslice | 1 | no model | | | | | | | | | |
-
-inv_2 took 53 s, mux2p_1 931 s and xor2x_1 591 s, each on one core while the
-others ran. inv_2's optima (13,607, and 100.3 ohm) and its views are the same
-as before the two new rules, which added 200 constraints to its model and
-about 10% to its work. The two-unit cells miss the target of five minutes
-for the library on eight cores: mux2p_1's balance stage alone spent 291,180
-thousandths, because it re-routes VPWR, VGND and Y, which reach most of the
-cell. Their placements and pin plans were chosen by listing the placements in
-order of bound and solving the first three or so of each with `switchslice
-case`. The pin plans that left the ports far from their devices took two to
-three times the work.
+Before this change, whole-cell models took 482 s (mux2p_1) and 296 s
+(xor2x_1) in CI, and mux2p_1's balance stage alone spent 291,180 thousandths
+where its unit model now spends 2,516.
 
 ## Benchmark
 
-`make bench-solver` builds the circuits in `tests/cases/bench/` (free
-placement) and the two-unit test circuits in `tests/cases/slices/` (fingers
-fixed by hints) with `switchslice case`, each with the pin plan and the
-benchmark work in its case file. The table is the output of
-`solver/bench.py --jobs 4 --cases inv_2 mux2p_1 xor2x_1 twounit_inv
-twounit_buf` for the commit that adds mux2p_1 and xor2x_1 to the library,
-with the column-length and pad-bend rules in the model, run on the
-development machine beside the library build (the bench took 938 s).
-booth_sel_1 is left out of the table and of the total, for the reason in the
-next section. Each stage shows its status, objective, runs, conflicts and
-work. The root bound is the least bound of any placement, and Variables and
-Constraints are those of the model of the placement that was kept. The
-benchmark circuits of mux2p_1, xor2x_1 and booth_sel_1 are the first readings
-of their cells (a GDI mux, a GDI XOR with a keeper and the selector with a
-pfet stack); the drawn cells differ, for the reasons in `doc/spec.rst`.
+The tables are the output of `solver/bench.py --jobs 8` (`make bench-solver`
+with eight rows at once) at commit 7ed4c2f; the bench took 26 min 9 s of wall
+time, most of it the free-placement search of xor2x_1. Each stage shows its
+status and objective, then conflicts and work (and, in the free-placement
+table, the runs as the second figure).
+
+Unit models of the library cells and of the two-unit test circuits:
+
+| Cell | Unit | Fingers | Nets | Variables | Constraints | Root bound | length | balance | Wall (s) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| inv_2 | 0 | 4 | 4 | 9,651 | 13,294 | 11,904 | OPTIMAL 13,607 / 395 / 2,662 | OPTIMAL 1,003 / 1,529 / 7,147 | 33.8 |
+| mux2p_1 | 0 | 5 | 8 | 17,645 | 23,538 | 15,986 | OPTIMAL 17,689 / 484 / 4,200 | none | 10.6 |
+| mux2p_1 | 1 | 4 | 5 | 13,181 | 17,741 | 13,263 | OPTIMAL 13,265 / 560 / 3,373 | OPTIMAL 1,259 / 861 / 2,516 | 15.3 |
+| xor2x_1 | 0 | 6 | 7 | 15,816 | 21,166 | 17,344 | OPTIMAL 19,387 / 207 / 2,840 | none | 4.8 |
+| xor2x_1 | 1 | 6 | 7 | 16,595 | 22,151 | 18,025 | OPTIMAL 18,368 / 336 / 3,561 | OPTIMAL 750 / 760 / 1,986 | 8.7 |
+| twounit_inv | 0 | 2 | 4 | 8,959 | 12,408 | 8,843 | OPTIMAL 9,183 / 497 / 2,978 | none | 5.8 |
+| twounit_inv | 1 | 2 | 4 | 8,292 | 11,584 | 6,802 | OPTIMAL 6,802 / 134 / 1,436 | none | 2.5 |
+| twounit_buf | 0 | 4 | 4 | 10,331 | 14,131 | 11,223 | OPTIMAL 11,566 / 1,172 / 6,819 | OPTIMAL 771 / 6,037 / 16,728 | 46.3 |
+| twounit_buf | 1 | 2 | 4 | 8,354 | 11,661 | 6,123 | OPTIMAL 6,123 / 531 / 2,721 | none | 6.4 |
+
+The whole-cell length stage of each two-unit cell, with its module's placement
+and the crossings free (`switchslice gap`), against the sum of its unit models
+and crossing wires. Every gap is 0. Where the whole cell's crossings differ
+from the plan's, the whole cell found another layout of the same length
+(mux2p_1 crosses M on li1 track 4 instead of met1 track 3, twounit_buf AN on
+met1 track 4 instead of 6); the plans were taken from the earlier solve of the
+same model without the one-crossing rule, whose optimum was the same.
+
+| Cell | Units | Variables | Constraints | Whole cell | Conflicts | Work | Wall (s) | Unit models | Gap | Crossings as planned |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| mux2p_1 | 2 | 50,485 | 66,227 | OPTIMAL 32,314 | 13,052 | 165,446 | 513.3 | 32,314 | 0 | no |
+| xor2x_1 | 2 | 51,725 | 67,653 | OPTIMAL 39,115 | 4,071 | 48,065 | 161.2 | 39,115 | 0 | yes |
+| twounit_inv | 2 | 23,087 | 31,242 | OPTIMAL 17,005 | 4,436 | 44,104 | 166.7 | 17,005 | 0 | yes |
+| twounit_buf | 2 | 28,216 | 37,829 | OPTIMAL 18,709 | 3,857 | 54,196 | 174.5 | 18,709 | 0 | no |
+
+The placement search on the circuits with free placement
+(`tests/cases/bench/`), whole-cell models with the edge-row rules of the unit
+models:
 
 | Case | Units | Fingers | Placement | Nets | Placements listed | Root bound | Variables | Constraints | length | balance | Wall (s) | One unit fewer |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| inv_2 | 1 | 4 | free | 4 | 158 | 11,564 | 7,716 | 10,850 | OPTIMAL 13,607 / 26 / 2,836 / 20,008 | OPTIMAL 494 / 4 / 5,611 / 12,050 | 123.4 | none (one unit) |
-| mux2p_1 | 1 | 6 | free | 8 | 16 | 15,986 | 15,471 | 20,839 | OPTIMAL 19,048 / 10 / 2,696 / 17,360 | OPTIMAL 1,783 / 1 / 107 / 212 | 71.0 | none (one unit) |
-| xor2x_1 | 2 | 10 | free | 8 | 6,793 | 28,227 | 18,276 | 25,724 | OPTIMAL 29,250 / 26 / 17,552 / 190,130 | OPTIMAL 509 / 1 / 1,703 / 4,963 | 937.4 | ruled out by finger count |
-| twounit_inv | 2 | 4 | fixed | 4 | 1 | 16,665 | 2,633 | 4,388 | OPTIMAL 16,665 / 2 / 1,349 / 14,022 | OPTIMAL 0 / 1 / 0 / 0 | 68.8 | not asked (a test circuit, tall on purpose) |
-| twounit_buf | 2 | 6 | fixed | 5 | 1 | 18,025 | 12,693 | 18,436 | OPTIMAL 18,709 / 2 / 2,066 / 16,530 | OPTIMAL 750 / 1 / 9,137 / 27,875 | 163.6 | not asked (a test circuit, tall on purpose) |
+| inv_2 | 1 | 4 | free | 4 | 158 | 11,564 | 7,716 | 10,850 | OPTIMAL 13,607 / 26 / 2,836 / 20,008 | OPTIMAL 494 / 4 / 5,611 / 12,050 | 91.0 | none (one unit) |
+| mux2p_1 | 1 | 6 | free | 8 | 16 | 15,986 | 15,471 | 20,839 | OPTIMAL 19,048 / 10 / 2,696 / 17,360 | OPTIMAL 1,783 / 1 / 107 / 212 | 59.3 | none (one unit) |
+| xor2x_1 | 2 | 10 | free | 8 |  | 28,227 |  |  | UNKNOWN / 4 / 43,114 / 466,935 | not run | 1568.6 | ruled out by finger count |
+| booth_sel_1 | 2 | 14 | free | 12 |  | 40,130 |  |  | UNKNOWN / 3 / 14,566 / 109,356 | not run | 671.7 | ruled out by finger count |
 
-Total conflict count: 43,057
+Total conflict count: 107,849
 
-The conflicts are those of every run of every stage, the length stage of the
-balance runs included. The previous run of this bench, before the two new
-rules, counted 35,393. The pad-bend rule forbids layouts that broke m1.2 at a
-pad, and it raised three balance optima: inv_2 from 0 to 494 (49.4 ohm),
-xor2x_1 from 253 to 509 and twounit_buf from 244 to 750. The length optima
-are unchanged. Against the whole-cell models of the earlier change
-(1,937,563 conflicts, three cases without a proof) every case but booth_sel_1
-closes at every stage. The times set as targets (60 s for a one-unit case
-and 5 minutes for a two-unit one, on one thread) are met by twounit_inv and
-twounit_buf, and missed by inv_2 (123 s), mux2p_1 (71 s) and xor2x_1 (937 s)
-in this run. In inv_2 the ten placements with the least bounds cannot be
-routed with the benchmark's pin plan (A on row 3, track 4), and each takes
-about 1,300 thousandths to prove so; in every case the solver's own time is
-several times its deterministic time for these LP-heavy models.
+The total counts every stage of every run and unit model, the whole-cell gap
+runs included, which the previous total (43,057) did not. Two free-placement
+cases miss and stand as listed misses in `signoff/pending`:
 
-### booth_sel_1
+* xor2x_1 (ten fingers, two units) found layouts down to 30,613 in three
+  runs, and its fourth spent the rest of its length limit of 483,460
+  thousandths without a proof. Before the rows
+  beside the inner edge kept the outer-edge rules, the same search proved
+  29,250 in 26 runs; those rules take mcons, ports and met1 runs off two rows
+  of the cell, which lengthens the layouts of the first placements and leaves
+  more placements to prove.
+* booth_sel_1 (below) spent its limit of 200,000 without a proof, as before.
+
+The library does not depend on either: its modules place every finger, and
+the search is the designer's tool for finding a placement.
+
+## booth_sel_1 with free placement
 
 booth_sel_1 (14 fingers, 12 nets, two units) is not proved. Its least
 placement bound is 40,130, and the two placements with the least bounds have
@@ -113,7 +119,33 @@ search, doubling the step while nothing is listed, and a limit of 60,000,000
 nodes brought the pass at length 35,360 from 298 s to 22 s with 3 % more
 nodes, and the whole listing to about 30 s.
 
-## Placement search
+## Cross-check with z3
+
+z3 was run on the smallest unit model of this change, unit 1 of twounit_inv
+(two fingers and three crossing ends, 8,292 variables), with
+`solver/solve.py --solver z3 --work 4294967` (z3's largest rlimit). It proved
+the length stage OPTIMAL at 6,802 in 15.8 s and 66,704 conflicts, the optimum
+that CP-SAT proves in 134 conflicts. On an earlier version of the unit models
+(before fed ends had to carry a terminal) the same model closed in 8.3 s, and
+z3 on unit 0 of twounit_inv and on both units of twounit_buf ran for 21 to 22
+minutes each without an answer before it was stopped. Committed views come
+from CP-SAT alone.
+
+## Work budgets
+
+CP-SAT applies `max_number_of_conflicts` to each of its inner searches apart,
+so it does not bound a stage: inv_1's length stage once closed at 387
+conflicts under a limit of 386. The limits are therefore on deterministic
+time, which repeats with one worker. Each stage of each unit model has four
+times the benchmark work that its module states, and the library's total is
+committed as `LIBRARY_WORK` (28,285) and may not pass twice that figure.
+`tests/cli.rs` builds twounit_inv with unit 1's length limit at most four
+thousandths short of the work it spends, which fails with the cell, unit and
+stage, and builds the two two-unit test circuits against a total of half
+their work rounded up (passes) and one below it (fails, naming
+twounit_buf-u0 first).
+
+## Placement search (previous change)
 
 Each change was judged on the runs below, all of them by `switchslice case`
 on the case files named, on the development machine while other searches ran.
@@ -139,16 +171,6 @@ compare the bounds of the hinted test circuits with their proved optima, and
 alone and checks that none routes under its bound (six placements, each
 length 0 to 7 edges over its bound), and that the two placements that the
 listing refuses are INFEASIBLE in the model.
-
-## Cross-check with z3
-
-The z3 cross-check of the smallest case was run on inv_1
-(`tests/cases/slices/inv_1.json`, two fingers fixed, the smallest circuit the
-crate takes) through the placement search with `--solver z3`. Its first run,
-capped at 10,204, ran for about 45 minutes and z3 gave up at the largest
-rlimit it takes (4,294,967,295), where CP-SAT proved 8,164 in 137 conflicts
-(work 1,019, before the column-length and pad-bend rules). No benchmark circuit has been cross-checked by z3, so the test
-that the smallest benchmark case gives the same optimum under z3 is not met.
 
 ## Whole-cell models (previous change)
 
@@ -214,18 +236,6 @@ with a fixed seed gives the same views on every rebuild; `tests/cli.rs`
 builds the library with one job and with eight and compares every view byte
 for byte, and signoff's rebuilt check compares the committed views with a
 rebuild.
-
-## Work budgets
-
-CP-SAT applies `max_number_of_conflicts` to each of its inner searches apart,
-so it does not bound a stage: inv_1's length stage once closed at 387
-conflicts under a limit of 386. The budgets are therefore on deterministic
-time, which repeats with one worker, and a stage's budget covers all of its
-runs. inv_1 (`tests/cases/slices/inv_1.json`) spends 1,304 thousandths over
-its two length runs with the column-length and pad-bend rules in its model
-(1,177 before them). Its case file holds 326, a budget of 1,304, which builds
-it, and `tests/cli.rs` builds it again with 325, a budget of 1,300, which
-fails the length stage with the cell's name.
 
 ## Circuits the template cannot hold in one unit
 
