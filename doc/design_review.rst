@@ -849,7 +849,7 @@ done.
        Where neither holds, no measured path may start at the end. A signal
        net with a measured path may not cross.
      - The unit test of a route of nine li1 edges, an mcon and a met1 edge
-       (240.0 ohm by hand, 2,400 in tenths) and of a route that stops short
+       (240.0 ohm from the kit's sheet and contact resistances, 2,400 in tenths) and of a route that stops short
        of the rail. mux2p_1's balance of 125.9 ohm, which now includes the
        feed of MP5 from unit 0 (11.7 ohm was measured over unit 1 alone).
        twounit_buf, fed back and forth across one edge, at gap 0 with a

@@ -77,10 +77,16 @@ pub fn hints(rows: &[(&str, i64, i64, bool)]) -> Vec<Hint> {
 
 /// A two-unit cell's boundary plan from (net, track, layer, unit it comes from) rows.
 pub fn crossings(rows: &[(&str, i64, &str, Option<i64>)]) -> Vec<Crossing> {
+    let edged: Vec<(&str, i64, i64, &str, Option<i64>)> = rows.iter().map(|&(n, t, l, f)| (n, 0, t, l, f)).collect();
+    plan(&edged)
+}
+
+/// A boundary plan from (net, edge, track, layer, unit it comes from) rows, in the plan's order.
+pub fn plan(rows: &[(&str, i64, i64, &str, Option<i64>)]) -> Vec<Crossing> {
     rows.iter()
-        .map(|&(net, track, layer, from)| Crossing {
+        .map(|&(net, edge, track, layer, from)| Crossing {
             net: net.into(),
-            edge: 0,
+            edge,
             track,
             plane: crate::slice::plane(layer).expect("li1 or met1"),
             from,

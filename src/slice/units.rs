@@ -173,19 +173,7 @@ pub fn check_plan(spec: &SliceSpec) -> Result<Vec<(Device, Place)>, String> {
     }
 
     // every net that has terminals on both sides of an edge crosses it once, and no other net does
-    let mut nets: Vec<String> = Vec::new();
-    for d in &c.devices {
-        for n in [&d.source, &d.drain, &d.gate] {
-            if !nets.contains(n) {
-                nets.push(n.clone());
-            }
-        }
-    }
-    for p in c.signal_ports() {
-        if !nets.contains(&p.name) {
-            nets.push(p.name.clone());
-        }
-    }
+    let nets = super::routed_nets(spec);
     for x in &spec.crossings {
         if !nets.contains(&x.net) {
             return Err(format!("{}: the boundary plan crosses {}, which is no net of the cell", c.name, x.net));
