@@ -160,15 +160,15 @@ pub fn check_plan(spec: &SliceSpec) -> Result<Vec<(Device, Place)>, String> {
     }
 
     // each crossing on a signal track of an inner edge, one a vertex
-    for x in &spec.crossings {
+    for (i, x) in spec.crossings.iter().enumerate() {
         if !(0..spec.units - 1).contains(&x.edge) {
             return Err(format!("{}: the boundary plan crosses {} at edge {}, which is no inner unit edge", c.name, x.net, x.edge));
         }
         if !(1..BIT_TRACKS - 1).contains(&x.track) {
             return Err(format!("{}: the boundary plan crosses {} on track {}, which is no signal track", c.name, x.net, x.track));
         }
-        if spec.crossings.iter().any(|y| y != x && y.edge == x.edge && y.track == x.track && y.plane == x.plane) {
-            return Err(format!("{}: the boundary plan crosses two nets on {} track {} of edge {}", c.name, x.plane.name(), x.track, x.edge));
+        if spec.crossings.iter().enumerate().any(|(j, y)| j != i && y.edge == x.edge && y.track == x.track && y.plane == x.plane) {
+            return Err(format!("{}: the boundary plan puts two crossings on {} track {} of edge {}", c.name, x.plane.name(), x.track, x.edge));
         }
     }
 
@@ -690,6 +690,12 @@ mod tests {
         assert!(refused(&spec).contains("no signal track"));
         let mut spec = twounit();
         spec.crossings.iter_mut().find(|x| x.net == "A").unwrap().track = 5;
-        assert!(refused(&spec).contains("two nets on li track 5"));
+        assert!(refused(&spec).contains("two crossings on li track 5"));
+
+        // the same supply crossing listed twice
+        let mut spec = twounit();
+        let vpwr = spec.crossings.iter().find(|x| x.net == "VPWR").unwrap().clone();
+        spec.crossings.push(vpwr);
+        assert!(refused(&spec).contains("two crossings on li track 3"));
     }
 }
