@@ -1,5 +1,6 @@
 // Cell registry
 
+pub mod booth_sel_1;
 pub mod inv_2;
 pub mod mux2p_1;
 pub mod tapslice;
@@ -28,7 +29,7 @@ pub struct CellDef {
 /// Benchmark work of the whole library: every stage of every unit model, in thousandths of the
 /// solver's deterministic time, from the run named in `reports/solver.md`. `make` fails when the
 /// library spends more than twice this.
-pub const LIBRARY_WORK: i64 = 28_285;
+pub const LIBRARY_WORK: i64 = 72_455;
 
 pub const CELLS: &[CellDef] = &[
     CellDef {
@@ -58,6 +59,13 @@ pub const CELLS: &[CellDef] = &[
         verilog: xor2x_1::verilog,
         class: Class::Core,
         recipe: Recipe::Solved(xor2x_1::spec),
+    },
+    CellDef {
+        name: "booth_sel_1",
+        circuit: booth_sel_1::circuit,
+        verilog: booth_sel_1::verilog,
+        class: Class::Core,
+        recipe: Recipe::Solved(booth_sel_1::spec),
     },
 ];
 

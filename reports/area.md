@@ -1,7 +1,8 @@
 # Cell area
 
-Every cell is one bit pitch (4.08 um) wide and one or two units (2.72 um each)
-tall, so a two-unit cell's tile is 22.195 um2. The kit's areas are the SIZE of
+Every cell is one bit pitch (4.08 um) wide and one to three units (2.72 um
+each) tall, so a two-unit cell's tile is 22.195 um2 and a three-unit cell's
+33.293 um2. The kit's areas are the SIZE of
 sky130_fd_sc_hd cells in the kit's LEF, and their device counts are the
 transistors of the kit's SPICE netlists. The tile areas are the
 `CELL.area_um2` figures of `signoff run signoff/switchslice.toml` on the
@@ -11,7 +12,7 @@ development machine at the commit that adds this report.
 |---|---|---|---|---|---|---|
 | mux2p_1 | 9 (5 + 4) | 22.195 | mux2_1 | 12 | 11.26 | 1.97 |
 | xor2x_1 | 12 (6 + 6) | 22.195 | xor2_1 plus xnor2_1 | 20 | 17.52 | 1.27 |
-| booth_sel_1 | not drawn | | a22o_1 plus xor2_1 | 20 | 17.52 | |
+| booth_sel_1 | 16 (8 + 8) | 33.293 | a22o_1 plus xor2_1 | 20 | 17.52 | 1.90 |
 
 Both pass-transistor cells take two units because a unit holds four gate
 columns. mux2p_1 has five nfet fingers, more than one band's four slots, and
@@ -19,12 +20,16 @@ xor2x_1 needs six gate columns. Each uses fewer devices than its kit
 equivalent, but a two-unit tile leaves columns empty: mux2p_1 uses seven of
 eight and xor2x_1 six. A 2:1 mux in one unit would need an inverting output
 or inverted data (the S inverter, two pass devices, a restoring stage and an
-output stage need five nfets).
+output stage need five nfets). booth_sel_1 takes three units for nine
+columns of twelve, because its AOI22 does not route in one unit
+(`doc/spec.rst`), and its figure is from signoff's run on the development
+machine at the commit that adds it.
 
 ## Solver figures
 
 From `make cells` (`switchslice cells --jobs 8`) on the development machine at
-commit 9b2a831, one CP-SAT worker a unit model, seed 1. Each module places
+commit 9b2a831 (booth_sel_1 from `switchslice cell booth_sel_1` at the commit
+that adds it), one CP-SAT worker a unit model, seed 1. Each module places
 every finger, each unit is its own model, and the crossings of each boundary
 plan come from the cell's whole-cell length stage. The objective of a length
 stage is in nanometres of wire plus one a contact, and a balance in tenths of
@@ -42,6 +47,10 @@ check of the build included.
 | xor2x_1-u0 | length | OPTIMAL | 19,387 | 207 | 2,840 | 8.5 |
 | xor2x_1-u1 | length | OPTIMAL | 18,368 | 336 | 3,561 | 14.9 for both stages |
 | xor2x_1-u1 | balance | OPTIMAL | 750 (75.0 ohm) | 760 | 1,986 | |
+| booth_sel_1-u0 | length | OPTIMAL | 18,367 | 311 | 3,839 | 9.8 for both stages |
+| booth_sel_1-u0 | balance | OPTIMAL | 3,322 (332.2 ohm) | 559 | 2,276 | |
+| booth_sel_1-u1 | length | OPTIMAL | 19,047 | 1,600 | 7,648 | 13.0 |
+| booth_sel_1-u2 | length | OPTIMAL | 20,410 | 2,360 | 30,407 | 43.7 |
 
 mux2p_1 is 32,314 long (its two units and four crossing edges) and xor2x_1
 39,115, each equal to its whole-cell optimum (`reports/solver.md`). mux2p_1's

@@ -11,9 +11,12 @@ machine and are given only as a guide.
 Each cell module places every finger and gives a boundary plan, and each unit
 of a cell is routed by its own model (`doc/spec.rst`, cell generator). `make`
 solves the unit models of every cell in one queue. In `make cells` on the
-development machine (8 jobs) the five unit models spent 28,285 thousandths of
-work, the committed `LIBRARY_WORK`, and the library took 64 s of wall time,
-the crate's check of the build included; no unit model took more than 22 s.
+development machine (8 jobs) the five unit models of inv_2, mux2p_1 and
+xor2x_1 spent 28,285 thousandths of work and took 64 s of wall time, the
+crate's check of the build included; no unit model took more than 22 s. With
+booth_sel_1's three unit models (3,839 and 2,276, 7,648, and 30,407
+thousandths, the last in 44 s) the eight models spend 72,455 thousandths, the
+committed `LIBRARY_WORK`, in 83.5 s of wall time.
 mux2p_1's unit 1 waits for unit 0, because its balance stage measures a
 VPWR path that comes from unit 0. The figures per unit model are those of the
 table below, which `make bench-solver` repeated to the conflict.
