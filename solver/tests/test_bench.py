@@ -1139,7 +1139,7 @@ def test_project_pending_list_reads():
 def test_case_names():
     print("test: --cases takes the prefixed names only")
     assert bench.CASES == (
-        "cell:inv_2", "cell:mux2p_1", "cell:xor2x_1", "cell:twounit_inv", "cell:twounit_buf",
+        "cell:inv_2", "cell:mux2p_1", "cell:xor2x_1", "cell:booth_sel_1", "cell:twounit_inv", "cell:twounit_buf",
         "free:inv_2", "free:mux2p_1", "free:xor2x_1", "free:booth_sel_1",
     )
     ran = subprocess.run(

@@ -42,6 +42,9 @@ Unit models of the library cells and of the two-unit test circuits:
 | mux2p_1 | 1 | 4 | 5 | 13,181 | 17,741 | 13,263 | OPTIMAL 13,265 / 560 / 3,373 | OPTIMAL 1,259 / 861 / 2,516 | 15.3 |
 | xor2x_1 | 0 | 6 | 7 | 15,816 | 21,166 | 17,344 | OPTIMAL 19,387 / 207 / 2,840 | none | 4.8 |
 | xor2x_1 | 1 | 6 | 7 | 16,595 | 22,151 | 18,025 | OPTIMAL 18,368 / 336 / 3,561 | OPTIMAL 750 / 760 / 1,986 | 8.7 |
+| booth_sel_1 | 0 | 6 | 9 | 17,514 | 23,461 | 17,685 | OPTIMAL 18,367 / 311 / 3,839 | OPTIMAL 3,322 / 559 / 2,276 | 10.3 |
+| booth_sel_1 | 1 | 4 | 7 | 13,186 | 17,900 | 13,603 | OPTIMAL 19,047 / 1,600 / 7,648 | none | 13.5 |
+| booth_sel_1 | 2 | 6 | 6 | 14,180 | 19,067 | 17,003 | OPTIMAL 20,410 / 2,360 / 30,407 | none | 42.8 |
 | twounit_inv | 0 | 2 | 4 | 8,959 | 12,408 | 8,843 | OPTIMAL 9,183 / 497 / 2,978 | none | 5.8 |
 | twounit_inv | 1 | 2 | 4 | 8,292 | 11,584 | 6,802 | OPTIMAL 6,802 / 134 / 1,436 | none | 2.5 |
 | twounit_buf | 0 | 4 | 4 | 10,331 | 14,131 | 11,223 | OPTIMAL 11,566 / 1,172 / 6,819 | OPTIMAL 771 / 6,037 / 16,728 | 46.3 |
@@ -73,10 +76,15 @@ models:
 | xor2x_1 | 2 | 10 | free | 8 |  | 28,227 |  |  | UNKNOWN / 4 / 43,114 / 466,935 | not run | 1568.6 | ruled out by finger count |
 | booth_sel_1 | 2 | 14 | free | 12 |  | 40,130 |  |  | UNKNOWN / 3 / 14,566 / 109,356 | not run | 671.7 | ruled out by finger count |
 
-Total conflict count: 107,849
+Total conflict count: 112,679
 
-The total counts every stage of every run and unit model, the whole-cell gap
-runs included, which the previous total (43,057) did not. Two free-placement
+The booth_sel_1 rows come from `solver/bench.py --cases cell:booth_sel_1` at
+the commit that adds the cell (4,830 conflicts, 68 s); the models of the
+other rows did not change with it. The total is that run's count added to
+the full run's 107,849. booth_sel_1 is three units tall, so the bench solves
+no whole cell for it and its gap is not proved. The total counts every stage
+of every run and unit model, the whole-cell gap runs included, which the
+previous total (43,057) did not. Two free-placement
 cases miss and stand as listed misses in `signoff/pending`:
 
 * xor2x_1 (ten fingers, two units) found layouts down to 30,613 in three
