@@ -694,12 +694,12 @@ runs of its own. Each finding and what was done with it is below.
        complement on one more met2 row. It was correct at all 32 input states
        at five corners, but with NEG high its output leaves through a
        transmission gate, not an inverter.
-     - Recorded as the candidate for booth_sel_1, which stays open
-       (``brief:cell:booth_sel_1``). It changes booth_enc_1's ports and
-       breaks the rule that every pass chain ends in a restoring inverter.
-       With an output inverter added (16 fingers, eight columns) the crate's
-       placement listing finds no legal placement in two units, so it needs
-       a decision on both first.
+     - Taken in part. booth_sel_1 keeps the AOI22 and the transmission
+       gate, makes NEGB itself with an inverter in the cell (so booth_enc_1
+       keeps its ports), drives F through an inverter whose rails are NEGB and
+       NEG in place of the tri-state inverter, and ends in an output
+       inverter. It is three units tall (16 fingers, nine columns) and
+       passes signoff's checks but for the ``tool:`` size row.
    * - 7
      - low
      - The port table said that both xor2x_1 inputs reach a source, and the
@@ -808,11 +808,12 @@ in full.
        booth_sel_1 needs three and fa_1 has more fingers than two units hold.
      - One to three units; an odd height has substrate at the bottom and
        n-well at the top, as one unit has.
-     - Not built yet. The crate maps the edge rows of any height (a unit
-       test puts edge 1 on local row 0 of units 1 and 2). booth_sel_1, to be
-       drawn three units tall, will be covered by signoff's lone-cell DRC
-       once drawn and by the band-parity rule of ``switchslice check``, which
-       is not written yet.
+     - booth_sel_1, three units tall, passes signoff's lone-cell DRC, LVS
+       and abutment (its rows of 8.16 um among them), with its n-well at the
+       top as one unit has. The crate maps the edge rows of any height (a unit
+       test puts edge 1 on local row 0 of units 1 and 2). The band-parity
+       rule of ``switchslice check`` is not written yet. How many taps signoff
+       stacks beside the lone three-unit cell was not read out of its run.
 
 
 Review of the supply crossings
