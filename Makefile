@@ -67,7 +67,7 @@ bench-test: venv
 
 # swing and keeper benches at the skewed and fast corners, on signoff's extracted netlists
 corners: $(CELLS)
-	signoff extract signoff/switchslice.toml mux2p_1
+	signoff extract signoff/switchslice.toml mux2p_1 booth_sel_1
 	$(PY) benches/corners.py
 
 # solver bench: the bench cases against the committed conflict figure

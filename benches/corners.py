@@ -20,8 +20,11 @@ CORNERS = [
     ("fnsp_n40C_1v60", "sf", "1.60", "-40", ("swing", "keeper")),
     ("ff_n40C_1v95", "ff", "1.95", "-40", ("keeper",)),
 ]
-CELLS = ("mux2p_1",)
-KEEPER_NODES = {"mux2p_1": ("M", ("a1_fall", "s_fall"))}
+CELLS = ("mux2p_1", "booth_sel_1")
+KEEPER_NODES = {
+    "mux2p_1": ("M", ("a1_fall", "s_fall")),
+    "booth_sel_1": ("M", ("x1_fall", "x0_fall", "zero_rise")),
+}
 
 PENDING = ROOT / "signoff/pending"
 MISS_KEY = "switchslice:miss:corners_"

@@ -908,7 +908,7 @@ done.
 Review of booth_sel_1
 ---------------------
 
-booth_sel_1 was drawn as an AOI22 with a transmission-gate XOR on NEG and an
+booth_sel_1 was first drawn as an AOI22 with a transmission-gate XOR on NEG and an
 output inverter, three units tall, in place of the plan's selector with NMOS
 in the pull-up. One reviewer saw the plan, the specification and this
 circuit, and ran schematic-level ngspice decks of its own (10 fF on PP, an
@@ -930,36 +930,36 @@ line). Its findings are below with their status.
        drooped from 1.60 V to 1.35 V at ss -40 C and the ONE to PP delay grew
        from 301 ps to 445 ps; PP settled 0.534 ns after the edge. Liberty
        cannot show a load that depends on the other columns' data.
-     - Open. The pin table names NEG as reaching a source, to be
-       characterised behind a driver. The fix proposed is an inverter in the
-       cell (NEGL = !NEGB) driving MP5's gate and MP6's source, which in the
-       reviewer's run held ONE to PP at 376 ps with one or nine columns
-       switching; it needs one more gate column and a new placement.
+     - Fixed by the redrawn cell (below). booth_enc_1 drives NEGB, and NEG
+       and NEGB reach gates only, so no selector's current flows on a control
+       line.
    * - 52
      - medium
      - With SB low (PP = !NEG), NEG to PP rise over fall is 1.72 with a fast
        nfet and a slow pfet at -40 C and 1.52 at ss -40 C from an ideal ramp
        (1.26 at tt), over the plan's 1.5 for a macro output.
-     - Open. PP feeds the adder, not a macro output, so the 1.5 limit of the
-       compare bench applies through fa_1; wider MP4 and MP7 are the
-       proposed fix, to be judged when the characteriser reports rise and
-       fall for every arc and corner.
+     - Open. In the redrawn cell NEG reaches PP through two transmission
+       gates from the static nodes S and MB and the output stage. Rise and
+       fall are to be judged when the characteriser reports every arc at
+       every corner.
    * - 53
      - medium
      - The selector area study against booth_sel_static_1 no longer
        recomputes the paper's penalty: both cells are complementary, and tile
        area moves in steps of 11.10 um2.
-     - Open with the study (``brief:study:selector_area_penalty``); the
-       drawn-device region is the figure that can show a difference.
+     - Open with the study (``brief:study:selector_area_penalty``). The
+       redrawn cell is pass logic again (lvt pass nfets with a keeper, and a
+       transmission-gate XOR), so the study compares the paper's kind of
+       cell with a static one.
    * - 54
      - medium
      - The specification kept one or two units for the central cells and
        named only a two-unit cell's edge rows for ports, did not say that MN6
        and MP6 pass levels onto F beside the transmission gate, and the NEG
        pin's entry must say gates and a source.
-     - Fixed in ``doc/spec.rst`` (one to three units, rows 16 and 23, the F
-       statement, the NEG row of the pin table). The plan's "NMOS in the
-       pull-up, no input inversion" is not met; NEG is inverted in the cell.
+     - Fixed in ``doc/spec.rst`` (one to three units, rows 16 and 23). The
+       redrawn cell meets "NMOS in the pull-up, no input inversion" with
+       ZERO and NEGB from booth_enc_1, and its pin table is rewritten.
    * - 55
      - low
      - The reason given for not taking the earlier seven-column candidate did
@@ -971,8 +971,9 @@ line). Its findings are below with their status.
      - Glitch windows when NEG switches: with SB high and NEG falling, MP5
        joins F to SB while MN6 and MN4 still hold F low; with SB low and NEG
        rising, the fight of finding 51.
-     - Open. To be run on the extracted cell with the NEG driver at both
-       skewed corners at -40 C.
+     - Closed with the circuit it was found in. The redrawn cell's own
+       windows, when the encoder's lines switch with skew, are findings of
+       the next review.
    * - 57
      - low
      - Bit 0's X0 (XE[-1] = 0) needs a tie, and X1 and X0 sit in different

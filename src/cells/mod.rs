@@ -29,7 +29,7 @@ pub struct CellDef {
 /// Benchmark work of the whole library: every stage of every unit model, in thousandths of the
 /// solver's deterministic time, from the run named in `reports/solver.md`. `make` fails when the
 /// library spends more than twice this.
-pub const LIBRARY_WORK: i64 = 72_455;
+pub const LIBRARY_WORK: i64 = 41_817;
 
 pub const CELLS: &[CellDef] = &[
     CellDef {

@@ -12,7 +12,7 @@ development machine at the commit that adds this report.
 |---|---|---|---|---|---|---|
 | mux2p_1 | 9 (5 + 4) | 22.195 | mux2_1 | 12 | 11.26 | 1.97 |
 | xor2x_1 | 12 (6 + 6) | 22.195 | xor2_1 plus xnor2_1 | 20 | 17.52 | 1.27 |
-| booth_sel_1 | 16 (8 + 8) | 33.293 | a22o_1 plus xor2_1 | 20 | 17.52 | 1.90 |
+| booth_sel_1 | 14 (8 + 6) | 33.293 | a22o_1 plus xor2_1 | 20 | 17.52 | 1.90 |
 
 Both pass-transistor cells take two units because a unit holds four gate
 columns. mux2p_1 has five nfet fingers, more than one band's four slots, and
@@ -20,16 +20,20 @@ xor2x_1 needs six gate columns. Each uses fewer devices than its kit
 equivalent, but a two-unit tile leaves columns empty: mux2p_1 uses seven of
 eight and xor2x_1 six. A 2:1 mux in one unit would need an inverting output
 or inverted data (the S inverter, two pass devices, a restoring stage and an
-output stage need five nfets). booth_sel_1 takes three units for nine
-columns of twelve, because its AOI22 does not route in one unit
-(`doc/spec.rst`), and its figure is from signoff's run on the development
-machine at the commit that adds it.
+output stage need five nfets). booth_sel_1 takes three units for ten gate
+columns of twelve, because its restoring stage and its keeper use 0.30 um
+pfets that cannot share a poly line with the 0.15 um devices of the same
+gate net (`doc/spec.rst`). It also takes ZERO and NEGB from booth_enc_1, which
+the kit's a22o_1 and xor2_1 do not need, so the encoder's two extra lines and
+their drivers count against it in the macro, not here. Its figure is from
+signoff's run on the development machine at the commit that redraws it.
 
 ## Solver figures
 
 From `make cells` (`switchslice cells --jobs 8`) on the development machine at
-commit 9b2a831 (booth_sel_1 from `switchslice cell booth_sel_1` at the commit
-that adds it), one CP-SAT worker a unit model, seed 1. Each module places
+commit 9b2a831, and booth_sel_1 from `switchslice cells --jobs 4` at the commit
+that redraws it, which gave the other cells the same objectives, conflicts
+and work. One CP-SAT worker a unit model, seed 1. Each module places
 every finger, each unit is its own model, and the crossings of each boundary
 plan come from the cell's whole-cell length stage. The objective of a length
 stage is in nanometres of wire plus one a contact, and a balance in tenths of
@@ -47,13 +51,16 @@ check of the build included.
 | xor2x_1-u0 | length | OPTIMAL | 19,387 | 207 | 2,840 | 8.5 |
 | xor2x_1-u1 | length | OPTIMAL | 18,368 | 336 | 3,561 | 14.9 for both stages |
 | xor2x_1-u1 | balance | OPTIMAL | 750 (75.0 ohm) | 760 | 1,986 | |
-| booth_sel_1-u0 | length | OPTIMAL | 18,367 | 311 | 3,839 | 9.8 for both stages |
-| booth_sel_1-u0 | balance | OPTIMAL | 3,322 (332.2 ohm) | 559 | 2,276 | |
-| booth_sel_1-u1 | length | OPTIMAL | 19,047 | 1,600 | 7,648 | 13.0 |
-| booth_sel_1-u2 | length | OPTIMAL | 20,410 | 2,360 | 30,407 | 43.7 |
+| booth_sel_1-u0 | length | OPTIMAL | 8,167 | 108 | 2,162 | 6.3 |
+| booth_sel_1-u1 | length | OPTIMAL | 15,644 | 492 | 4,032 | 11.5 |
+| booth_sel_1-u2 | length | OPTIMAL | 22,791 | 1,155 | 7,255 | 19.2 for both stages |
+| booth_sel_1-u2 | balance | OPTIMAL | 2,554 (255.4 ohm) | 19 | 83 | |
 
 mux2p_1 is 32,314 long (its two units and four crossing edges) and xor2x_1
 39,115, each equal to its whole-cell optimum (`reports/solver.md`). mux2p_1's
 balance measures MP5's pull-up from the rail of unit 0, through the VPWR
 crossing that feeds unit 1; the 1.5 ohm of the whole-cell model before the
 unit models came from a balance stage that re-routed VPWR over both units.
+booth_sel_1 is 47,962 long (its three units and four crossing edges). The
+library run that gave its rows spent 41,817 thousandths of work in 36.3 s of
+wall time with 4 jobs, which is the committed `LIBRARY_WORK`.

@@ -2,6 +2,7 @@
 
 Written by `benches/corners.py` (`make corners`) from the netlists that `signoff extract` writes.
 Do not edit: run `make corners` again.
+Listed misses are the `switchslice:miss:corners_` rows of `signoff/pending`.
 
 | Corner | Kit section | Minimum nfet (uA) | Minimum pfet (uA) |
 |---|---|---|---|
@@ -11,14 +12,19 @@ Do not edit: run `make corners` again.
 
 | Corner | Node | Swing margin (mV) | Restored after the edge (ns) | Slack in the step (ns) |
 |---|---|---|---|---|
-| snfp_n40C_1v60 | mux2p_1__M | 845.5 | 3.25 | 2.75 |
-| fnsp_n40C_1v60 | mux2p_1__M | 1020.3 | 0.35 | 5.65 |
+| snfp_n40C_1v60 | mux2p_1__M | 845.5 | 3.07 | 2.93 |
+| snfp_n40C_1v60 | booth_sel_1__M | 845.5 | 5.13 | 0.87 |
+| fnsp_n40C_1v60 | mux2p_1__M | 1020.3 | 0.33 | 5.67 |
+| fnsp_n40C_1v60 | booth_sel_1__M | 1020.3 | 0.47 | 5.53 |
 
 | Corner | Node | Contention margin (mV) | Node after the pull (V) |
 |---|---|---|---|
 | snfp_n40C_1v60 | mux2p_1__M | 663.8 | 0.0000 |
+| snfp_n40C_1v60 | booth_sel_1__M | 663.8 | 0.0000 |
 | fnsp_n40C_1v60 | mux2p_1__M | 514.2 | 0.0000 |
+| fnsp_n40C_1v60 | booth_sel_1__M | 514.2 | 0.0000 |
 | ff_n40C_1v95 | mux2p_1__M | 648.0 | 0.0000 |
+| ff_n40C_1v95 | booth_sel_1__M | 648.0 | 0.0000 |
 
 Listed misses: none
 

@@ -14,9 +14,10 @@ solves the unit models of every cell in one queue. In `make cells` on the
 development machine (8 jobs) the five unit models of inv_2, mux2p_1 and
 xor2x_1 spent 28,285 thousandths of work and took 64 s of wall time, the
 crate's check of the build included; no unit model took more than 22 s. With
-booth_sel_1's three unit models (3,839 and 2,276, 7,648, and 30,407
-thousandths, the last in 44 s) the eight models spend 72,455 thousandths, the
-committed `LIBRARY_WORK`, in 83.5 s of wall time.
+booth_sel_1's three unit models (2,162, 4,032, and 7,255 and 83 thousandths)
+the eight models spend 41,817 thousandths, the committed `LIBRARY_WORK`, in
+36.3 s of wall time with 4 jobs (`switchslice cells --jobs 4` at the commit
+that redraws booth_sel_1).
 mux2p_1's unit 1 waits for unit 0, because its balance stage measures a
 VPWR path that comes from unit 0. The figures per unit model are those of the
 table below, which `make bench-solver` repeated to the conflict.
@@ -42,9 +43,9 @@ Unit models of the library cells and of the two-unit test circuits:
 | mux2p_1 | 1 | 4 | 5 | 13,181 | 17,741 | 13,263 | OPTIMAL 13,265 / 560 / 3,373 | OPTIMAL 1,259 / 861 / 2,516 | 15.3 |
 | xor2x_1 | 0 | 6 | 7 | 15,816 | 21,166 | 17,344 | OPTIMAL 19,387 / 207 / 2,840 | none | 4.8 |
 | xor2x_1 | 1 | 6 | 7 | 16,595 | 22,151 | 18,025 | OPTIMAL 18,368 / 336 / 3,561 | OPTIMAL 750 / 760 / 1,986 | 8.7 |
-| booth_sel_1 | 0 | 6 | 9 | 17,514 | 23,461 | 17,685 | OPTIMAL 18,367 / 311 / 3,839 | OPTIMAL 3,322 / 559 / 2,276 | 10.3 |
-| booth_sel_1 | 1 | 4 | 7 | 13,186 | 17,900 | 13,603 | OPTIMAL 19,047 / 1,600 / 7,648 | none | 13.5 |
-| booth_sel_1 | 2 | 6 | 6 | 14,180 | 19,067 | 17,003 | OPTIMAL 20,410 / 2,360 / 30,407 | none | 42.8 |
+| booth_sel_1 | 0 | 3 | 7 | 12,563 | 17,133 | 7,825 | OPTIMAL 8,167 / 108 / 2,162 | none | 4.0 |
+| booth_sel_1 | 1 | 5 | 6 | 14,791 | 19,822 | 14,623 | OPTIMAL 15,644 / 492 / 4,032 | none | 12.8 |
+| booth_sel_1 | 2 | 6 | 8 | 16,261 | 21,845 | 20,065 | OPTIMAL 22,791 / 1,155 / 7,255 | OPTIMAL 2,554 / 19 / 83 | 21.8 |
 | twounit_inv | 0 | 2 | 4 | 8,959 | 12,408 | 8,843 | OPTIMAL 9,183 / 497 / 2,978 | none | 5.8 |
 | twounit_inv | 1 | 2 | 4 | 8,292 | 11,584 | 6,802 | OPTIMAL 6,802 / 134 / 1,436 | none | 2.5 |
 | twounit_buf | 0 | 4 | 4 | 10,331 | 14,131 | 11,223 | OPTIMAL 11,566 / 1,172 / 6,819 | OPTIMAL 771 / 6,037 / 16,728 | 46.3 |
@@ -76,10 +77,10 @@ models:
 | xor2x_1 | 2 | 10 | free | 8 |  | 28,227 |  |  | UNKNOWN / 4 / 43,114 / 466,935 | not run | 1568.6 | ruled out by finger count |
 | booth_sel_1 | 2 | 14 | free | 12 |  | 40,130 |  |  | UNKNOWN / 3 / 14,566 / 109,356 | not run | 671.7 | ruled out by finger count |
 
-Total conflict count: 112,679
+Total conflict count: 109,623
 
 The booth_sel_1 rows come from `solver/bench.py --cases cell:booth_sel_1` at
-the commit that adds the cell (4,830 conflicts, 68 s); the models of the
+the commit that redraws the cell (1,774 conflicts, 39 s); the models of the
 other rows did not change with it. The total is that run's count added to
 the full run's 107,849. booth_sel_1 is three units tall, so the bench solves
 no whole cell for it and its gap is not proved. The total counts every stage
@@ -101,7 +102,10 @@ the search is the designer's tool for finding a placement.
 
 ## booth_sel_1 with free placement
 
-booth_sel_1 (14 fingers, 12 nets, two units) is not proved. Its least
+This case is the selector circuit of `tests/cases/bench/booth_sel_1.json`, an
+early two-unit reading of the selector with ONE, TWO and NEG only and pass
+devices on X1 and X0, kept as a search benchmark. It is not the drawn cell.
+It (14 fingers, 12 nets, two units) is not proved. Its least
 placement bound is 40,130, and the two placements with the least bounds have
 no layout within 8 and 16 edges over their bounds (runs of 41,254 and 58,312
 thousandths of work). The bound leaves out every other net and every spacing
