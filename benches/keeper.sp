@@ -20,7 +20,7 @@ XMK node vgnd vpwr vpwr sky130_fd_pr__pfet_01v8 w=0.42 l=0.3
 XMP node vpwr vgnd vgnd sky130_fd_pr__nfet_01v8_lvt w=0.52 l=0.15
 .ends
 .subckt keeper_stage_booth_sel_1 a y vpwr vgnd
-XMN y a vgnd vgnd sky130_fd_pr__nfet_01v8 w=0.7 l=0.15
+XMN y a vgnd vgnd sky130_fd_pr__nfet_01v8_lvt w=0.7 l=0.15
 XMP y a vpwr vpwr sky130_fd_pr__pfet_01v8 w=0.42 l=0.3
 .ends
 

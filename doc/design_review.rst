@@ -979,3 +979,129 @@ line). Its findings are below with their status.
      - Bit 0's X0 (XE[-1] = 0) needs a tie, and X1 and X0 sit in different
        units, so each X bit changes row into the next column.
      - Open for the macro's pin plan and tiling.
+
+Review of the redrawn booth_sel_1
+---------------------------------
+
+booth_sel_1 was redrawn to meet the plan's "NMOS in the pull-up, no input
+inversion": lvt pass nfets from X1 and X0 onto M, a ZERO pull-down, the
+restoring stage and keeper of mux2p_1, an inverter onto S, a
+transmission-gate XOR on NEG and NEGB, and an output inverter, with
+booth_enc_1 driving ZERO and NEGB as two more control lines. One reviewer saw
+only the plan, the locked limits, the paper and the changed plan, and ran
+schematic-level ngspice decks of its own (junction areas included, no wiring,
+10 fF on PP, all 552 transitions between the 24 legal input states at six
+corners, and a row of nine selectors behind an encoder built from kit cells
+with buf_4 drivers, written for the review in place of booth_enc_1). It
+found the cell correct on every legal transition at every corner and the
+keeper safe at ff, 1.95 V, -40 C (M held at 54 mV, with the restoring stage
+needing less than 0.70 V). Its findings are below with their status.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 38 50
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix or status
+   * - 58
+     - high
+     - An encoder that makes ZERO = !(ONE | TWO) overlaps the one-hot lines
+       at code changes: at the far selector ONE and ZERO overlapped for
+       130 ps and ONE and TWO for 278 ps at ss -40 C, and a gap between ONE
+       and TWO pulsed ZERO to 0.68 V at tt. Each overlap joins X lines to
+       VGND or to each other through the pass nfets. With X driven by a kit
+       inv_1, the line fell by 1.45 V of 1.60 V at ss -40 C. PP still
+       settled to the right value in every run.
+     - Open, with booth_enc_1 (``brief:cell:booth_enc_1``). The encoder must
+       decode ZERO from the raw Booth bits and make the three lines
+       break-before-make, and a bench must measure their overlap and gap at
+       the far selector of a row at every corner, with a limit. Finding 64's
+       X buffers keep any remaining short off the macro's pins.
+   * - 59
+     - high
+     - The M-rising path was slow and skewed, because MB is pulled up only by
+       MP3 and carries the keeper, the inverter onto S and, through a
+       transmission gate, F and the output stage. X1 to PP rise over fall
+       was 2073/798 ps at ss -40 C and 3213/593 ps at fs -40 C, and every
+       transition settled within 2.24 and 3.35 ns there. A code change that
+       toggles every PP bit spread their arrival by 49% at ss -40 C.
+     - Partly fixed. MN3 is now an lvt nfet, the review's variant B less its
+       extra inverter, with the layout unchanged. With it the review's decks
+       give X1 to PP 1073/983 ps (1.09) at ss -40 C, 1358/1108 ps (1.23) at
+       fs -40 C and 323/443 ps (0.73) at tt, and the worst settling times
+       fall to 1.24 and 1.48 ns. On the extracted cell, M is restored
+       1.57 ns after the edge at ss_n40C_1v60 (3.19 ns before) and 2.12 ns
+       with a slow nfet and a fast pfet at -40 C (5.13 ns before). Variant
+       B's inverter (SB = !S driving the
+       second transmission gate, 16 devices) is not taken: the cell would
+       need 11 gate columns of 12, and in unit 2, where SB is made, the
+       transmission gates' nfets and pfets meet SB on opposite sides, so the
+       inverter cannot share a site with them. No three-unit placement with
+       it was tried in the solver. The skew of a whole row is to be
+       measured by the macro's skew bench.
+   * - 60
+     - medium
+     - ss -40 C is not M's worst corner. With the keeper off, M 1 ns after
+       X1 rises stood 75 mV above the restoring stage's switching level at
+       fs -40 C (slow nfet, fast pfet) against 167 mV at ss -40 C, because
+       a fast pfet raises the switching level.
+     - Partly met. ``make corners`` runs the swing and keeper benches at
+       both skewed corners at -40 C (``reports/corners.md``). With MN3 lvt
+       the review's deck gives 99 mV at fs -40 C and 189 mV at ss -40 C.
+       The locked rule judges the level at the end of the step with the
+       keeper on, where the margin is the supply less the switching level;
+       the keeper-off level at 1 ns is not a bench row.
+   * - 61
+     - medium
+     - Skew between NEG and NEGB of up to 400 ps made no glitch on PP, but
+       the delay followed the later edge, supply charge rose from 5.8 fC to
+       46 fC at ff -40 C, MB drooped by up to 1.11 V, and the NEG to PP rise
+       over fall stayed at 0.52 at ss -40 C.
+     - Open. NEG and NEGB must come from booth_enc_1 at equal logic depth,
+       with a skew limit and a bench at the far selector. The NEG arc's
+       ratio is unchanged by MN3 lvt (183/353 ps at ss -40 C), and stays
+       with finding 52.
+   * - 62
+     - medium
+     - Under the legal rule no control line switches alone, and the
+       function names neither ZERO nor NEGB, so the plan's arcs cannot be
+       characterised as written.
+     - Open, for the characteriser, which must state the rule: each code
+       and sign arc characterised with its companion line switching in the
+       same step, as the arc of the line that rises.
+   * - 63
+     - medium
+     - The logic check, told only legal inputs, and an equivalence proof of
+       the macro cannot see a booth_enc_1 that drives NEGB = NEG or leaves
+       ZERO low.
+     - Open, with booth_enc_1 and ``brief:proof:mac8_equiv``: a selector
+       model that gives X on illegal inputs, a proof that the encoder's five
+       outputs are legal for all eight Booth codes, and a planted fault with
+       NEGB tied to NEG.
+   * - 64
+     - medium
+     - X1 and X0 reach pass-device sources, so the multiplicand pins' load
+       and delay depend on the code lines and on a driver outside the macro.
+     - Open, for mac8's pin plan: one buffer a bit column inside the macro,
+       charged to the selector in the area study. The characterisation
+       rules name X1 and X0 as pins that reach sources.
+   * - 65
+     - medium
+     - With NEG and NEGB given, a static CMOS selector is also 16 full-swing
+       devices, and the two extra buf_4 drivers cost an estimated 7 to 10%
+       of the tile a bit. The paper's features come from dual-rail logic
+       with free complements; here the inversions move into the encoder.
+     - Fixed in ``doc/spec.rst``: the cell is described as an nfet pass
+       network with a pfet keeper and restoring stage, whose complements are
+       made once a row. The study stays open
+       (``brief:study:selector_area_penalty``); booth_sel_static_1 must take
+       the same seven inputs, and the encoder's extra drivers are to be
+       charged per bit.
+   * - 66
+     - low
+     - PP makes full-rail pulses when NEG switches while M does not: 64 of
+       552 transitions, up to 1.72 ns at ss -40 C before MN3 was lvt.
+     - Open. The vectors stay in the comparison bench's energy figures
+       (``brief:bench:compare``).

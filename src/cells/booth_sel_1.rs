@@ -6,11 +6,12 @@ use crate::slice::{PortPlan, SliceSpec};
 /// The selector of the binaural filter-bank paper's Fig. 20.7.2, single-rail: NMOS in the pull-up
 /// and no input inversion. The lvt nfets MN0 and MN1 pass X1 or X0 onto M while ONE or TWO is
 /// high, and MN2 pulls M low while ZERO is high, so M is low at full swing and high at VDD less an
-/// lvt threshold. MN3 and MP3 restore M into MB = !S, with the long pfet keeping their switching
-/// level low, and the weak pfet MP4 pulls M to VPWR once MB falls. MN5 and MP5 give S = !MB. Two
-/// transmission gates pass S (MN6, MP6) while NEG is high or MB (MN7, MP7) while NEG is low onto
-/// F = !(S ^ NEG), and MN8 and MP8 drive PP = !F. The encoder drives ONE, TWO and ZERO one-hot
-/// and NEGB = !NEG, so no input is inverted in the cell and NEG and NEGB drive gates only.
+/// lvt threshold. MN3 and MP3 restore M into MB = !M, with the lvt nfet and the long pfet keeping
+/// their switching level low, and the weak pfet MP4 pulls M to VPWR once MB falls. MN5 and MP5
+/// give S = !MB. Two transmission gates pass S (MN6, MP6) while NEG is high or MB (MN7, MP7)
+/// while NEG is low onto F = !(S ^ NEG), and MN8 and MP8 drive PP = !F. The encoder drives ONE,
+/// TWO and ZERO one-hot and NEGB = !NEG, so no input is inverted in the cell and NEG and NEGB
+/// drive gates only.
 pub fn circuit() -> Circuit {
     Circuit::new("booth_sel_1")
         .port("NEG", Direction::Input)
@@ -41,6 +42,7 @@ pub fn circuit() -> Circuit {
         .device("MP8", Kind::Pfet, ["PP", "F", "VPWR"], 840, 150)
         .lvt("MN0")
         .lvt("MN1")
+        .lvt("MN3")
 }
 
 /// Three units: the pass nfets and the restoring pfet in unit 0; the pull-down, the restoring nfet,

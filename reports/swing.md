@@ -6,25 +6,28 @@ The swing bench (`benches/swing.sp`, `benches/swing.py`) runs in
 `signoff run signoff/switchslice.toml` on the extracted mux2p_1 and
 booth_sel_1, with ideal 20 ps input ramps and 10 fF on the output. Node M of
 each cell is the library's only kind of reduced-swing node so far. Both cells
-restore M with the same stage (0.70/0.15 um nfet, 0.42/0.30 um pfet) and the
-same keeper, so their switching levels and margins are equal. The figures
-below are from `signoff run signoff/switchslice.toml` on the development
-machine at the commit that redraws booth_sel_1.
+restore M with a 0.70/0.15 um nfet and a 0.42/0.30 um pfet and the same
+keeper, but booth_sel_1's restoring nfet is lvt, so its switching level is
+lower. The figures below are from `signoff run signoff/switchslice.toml` on
+the development machine at the commit that makes that nfet lvt.
 
-| Corner | Switching level (mV) | Least node level at 6 ns (mV) | Margin (mV) | Restored after the edge, mux2p_1 / booth_sel_1 (ns) | Slack in the 6 ns step (ns) |
-|---|---|---|---|---|---|
-| tt_025C_1v80 | 762.2 | 1800 | 1037.7 | 0.27 / 0.40 | 5.60 |
-| ss_100C_1v60 | 718.5 | 1600 | 881.5 | 0.70 / 1.09 | 4.91 |
-| ss_n40C_1v60 | 676.4 | 1600 | 923.5 | 1.91 / 3.19 | 2.81 |
+| Corner | Cell | Switching level (mV) | Least node level at 6 ns (mV) | Margin (mV) | Restored after the edge (ns) | Slack in the 6 ns step (ns) |
+|---|---|---|---|---|---|---|
+| tt_025C_1v80 | mux2p_1 | 762.2 | 1800 | 1037.7 | 0.27 | 5.73 |
+| tt_025C_1v80 | booth_sel_1 | 698.1 | 1800 | 1101.8 | 0.28 | 5.72 |
+| ss_100C_1v60 | mux2p_1 | 718.5 | 1600 | 881.5 | 0.70 | 5.30 |
+| ss_100C_1v60 | booth_sel_1 | 682.5 | 1600 | 917.5 | 0.76 | 5.24 |
+| ss_n40C_1v60 | mux2p_1 | 676.4 | 1600 | 923.5 | 1.91 | 4.09 |
+| ss_n40C_1v60 | booth_sel_1 | 650.6 | 1600 | 949.3 | 1.57 | 4.43 |
 
 The rows `swing_margin` (at least 0 mV) and `swing_settle` (at least 0 ns)
-are met at every corner, with 881.5 mV and 2.81 ns at their worst, the latter
-set by booth_sel_1. Its M carries three pass drains, the keeper and the
-restoring stage across a unit edge, and its MB drives a transmission gate and
-the inverter onto S, so it is restored later than mux2p_1's. Before mux2p_1's
-pass nfets were made lvt, its layout of that time was restored 4.63 ns after
-the edge at ss_n40C_1v60 (slack 1.37 ns), 1.16 ns at ss_100C_1v60 and 0.41 ns
-at tt.
+are met at every corner, with 881.5 mV and 4.09 ns at their worst, both
+mux2p_1's. With a standard restoring nfet, booth_sel_1's M was restored
+3.19 ns after the edge at ss_n40C_1v60, because its MB carries the keeper,
+the inverter onto S and, through a transmission gate, F and the output
+stage. Before mux2p_1's pass nfets were made lvt, its layout of that time was
+restored 4.63 ns after the edge at ss_n40C_1v60 (slack 1.37 ns), 1.16 ns at
+ss_100C_1v60 and 0.41 ns at tt.
 
 At all three corners the keeper has lifted M to the supply by the end of the
 step, so the margin is the supply less the switching level. The restore time
@@ -37,11 +40,12 @@ comes within 10% of VGND, over the worst arc of the node.
 fast pfet and the reverse (1.60 V, -40 C) and the keeper bench at ff, 1.95 V,
 -40 C, on the netlists that `signoff extract` writes. Its figures are in
 `reports/corners.md`. With a slow nfet and a fast pfet, MB is restored
-3.07 ns after the edge in mux2p_1 and 5.13 ns after it in booth_sel_1, which
-leaves booth_sel_1 0.87 ns of the step. With standard pass nfets mux2p_1 took
+3.07 ns after the edge in mux2p_1 and 2.12 ns after it in booth_sel_1 (5.13 ns
+with a standard restoring nfet). With standard pass nfets mux2p_1 took
 9.5 ns, 3.5 ns past the step. The keeper never wins: at ff, 1.95 V, -40 C, the
 lvt pass nfet holds M at about 54 mV against the keeper, 648 mV below the
-level at which MB is still at 90% of the supply, in both cells. booth_sel_1's
+level at which mux2p_1's MB is still at 90% of the supply and 552 mV below
+booth_sel_1's, whose lvt restoring nfet lowers that level. booth_sel_1's
 other pull-down of M, the 0.70 um standard nfet on ZERO, holds it lower
 (42 mV in a schematic-level run at that corner), so the bench's copy uses the
 lvt nfet.
