@@ -9,9 +9,9 @@ JOBS ?= $(shell nproc)
 CELLS := cells
 APT_PACKAGES := python3-venv rsync
 
-.PHONY: all setup apt venv crate cells slices views test cargo-test shim-test bench-test bench-solver check-lef mag-test corners signoff signoff-slices clean
+.PHONY: all setup apt venv crate cells lib slices views test cargo-test shim-test bench-test bench-solver check-lef mag-test corners signoff signoff-slices clean
 
-all: setup cells
+all: setup cells lib
 
 # set-up: Debian packages, the solver venv and the crate
 setup: apt venv crate
@@ -37,22 +37,28 @@ crate:
 cells: setup
 	SWITCHSLICE_PYTHON=$(PY) $(SWITCHSLICE) cells --out build --jobs $(JOBS)
 
+# lib: Liberty at every corner of the limits and Verilog with specify delays, from signoff's extraction
+lib: $(CELLS)
+	signoff extract signoff/switchslice.toml
+	$(SWITCHSLICE) char --out build --jobs $(JOBS)
+
 # slices: the two-unit test circuit with a tap slice, apart from the library's views
 slices: setup
 	SWITCHSLICE_PYTHON=$(PY) $(SWITCHSLICE) cell tapslice --out build/slices
 	SWITCHSLICE_PYTHON=$(PY) $(SWITCHSLICE) case tests/cases/slices/twounit_inv.json --out build/slices
 
-# views: refresh the committed LEF and Verilog from build/
-views: cells
-	mkdir -p lef verilog
+# views: refresh the committed LEF, Verilog and Liberty from build/
+views: cells lib
+	mkdir -p lef verilog lib
 	cp build/lef/*.lef lef/
 	cp build/verilog/*.v verilog/
+	cp build/lib/*.lib lib/
 
 # the library's own signoff runs last, because CI reads its verdict from the last line;
 # the crate's tests and the library build run side by side, and the second pass reuses that build
 test: setup
 	$(MAKE) --no-print-directory -j2 cargo-test cells
-	$(MAKE) --no-print-directory CELLS= shim-test bench-test check-lef mag-test corners signoff-slices signoff
+	$(MAKE) --no-print-directory CELLS= lib shim-test bench-test check-lef mag-test corners signoff-slices signoff
 
 cargo-test: setup
 	$(CARGO) test --release --locked

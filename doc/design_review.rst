@@ -939,9 +939,12 @@ line). Its findings are below with their status.
        nfet and a slow pfet at -40 C and 1.52 at ss -40 C from an ideal ramp
        (1.26 at tt), over the plan's 1.5 for a macro output.
      - Open. In the redrawn cell NEG reaches PP through two transmission
-       gates from the static nodes S and MB and the output stage. Rise and
-       fall are to be judged when the characteriser reports every arc at
-       every corner.
+       gates from the static nodes S and MB and the output stage. From the
+       characterised tables at 0.05 ns and 8 fF, NEG to PP rise over fall
+       is 0.63 at tt_025C_1v80, 0.55 at ss_100C_1v60 and 0.51 at
+       ss_n40C_1v60, so the fall is the slow edge. It is to be judged
+       against the macro's limit through fa_1 when the comparison bench is
+       built.
    * - 53
      - medium
      - The selector area study against booth_sel_static_1 no longer
@@ -1068,9 +1071,13 @@ needing less than 0.70 V). Its findings are below with their status.
      - Under the legal rule no control line switches alone, and the
        function names neither ZERO nor NEGB, so the plan's arcs cannot be
        characterised as written.
-     - Open, for the characteriser, which must state the rule: each code
-       and sign arc characterised with its companion line switching in the
-       same step, as the arc of the line that rises.
+     - Fixed with the characteriser (``doc/spec.rst``, characterisation
+       rules). A pin moves alone where the vector it reaches is legal, and
+       two pins that may not move alone move together where that is legal,
+       as signoff's checks move them. Every move belongs to the arc of each
+       pin that it moves, timed from the common edge, and each table holds
+       the slowest move. signoff's liberty and arcs checks pass for
+       booth_sel_1 at the three corners.
    * - 63
      - medium
      - The logic check, told only legal inputs, and an equivalence proof of

@@ -2,6 +2,7 @@
 
 pub mod build;
 pub mod cells;
+pub mod characterise;
 pub mod circuit;
 pub mod geom;
 pub mod lefcheck;

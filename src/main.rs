@@ -12,6 +12,7 @@ const USAGE: &str = "usage: switchslice cell NAME [--out DIR] [--solver cp-sat|z
        switchslice gap NAME|--case FILE [--out DIR]
        switchslice model NAME [--units K] [--unit U]
        switchslice model --case FILE [--units K] [--unit U]
+       switchslice char [--out DIR] [--jobs N] [--netlists DIR] [--limits FILE]
        switchslice check-lef [--out DIR]
        switchslice list";
 
@@ -23,6 +24,8 @@ fn run(args: &[String]) -> Result<(), String> {
     let mut units: Option<i64> = None;
     let mut unit: Option<i64> = None;
     let mut total: Option<i64> = None;
+    let mut netlists = PathBuf::from("build/extracted");
+    let mut limits = PathBuf::from("signoff/switchslice.limits.toml");
     let mut words = Vec::new();
     let mut i = 0;
     while i < args.len() {
@@ -42,6 +45,14 @@ fn run(args: &[String]) -> Result<(), String> {
             "--jobs" => {
                 let text = args.get(i + 1).ok_or("--jobs needs a count")?;
                 jobs = text.parse().ok().filter(|&n| n >= 1).ok_or(format!("--jobs {text:?} is not a positive count"))?;
+                i += 1;
+            }
+            "--netlists" => {
+                netlists = PathBuf::from(args.get(i + 1).ok_or("--netlists needs a folder")?);
+                i += 1;
+            }
+            "--limits" => {
+                limits = PathBuf::from(args.get(i + 1).ok_or("--limits needs a file")?);
                 i += 1;
             }
             "--case" => {
@@ -102,6 +113,7 @@ fn run(args: &[String]) -> Result<(), String> {
             spec.units = units.unwrap_or(spec.units);
             print_model(&spec, unit)
         }
+        ["char"] => switchslice::characterise::run(cells::CELLS, &netlists, &limits, &out, jobs),
         ["check-lef"] => {
             let names: Vec<&str> = cells::CELLS.iter().map(|c| c.name).collect();
             switchslice::lefcheck::check_build(&out, &names)

@@ -16,5 +16,15 @@ module booth_sel_1 (NEG, NEGB, ONE, PP, TWO, VGND, VNB, VPB, VPWR, X0, X1, ZERO)
   input ZERO;
 
   assign PP = ((X1 & ONE) | (X0 & TWO)) ^ NEG;
+
+  specify
+    (NEG => PP) = (0.160, 0.250);
+    (NEGB => PP) = (0.160, 0.250);
+    (ONE => PP) = (0.482, 0.623);
+    (TWO => PP) = (0.482, 0.623);
+    (X0 => PP) = (0.501, 0.643);
+    (X1 => PP) = (0.502, 0.643);
+    (ZERO => PP) = (0.481, 0.621);
+  endspecify
 endmodule
 `endcelldefine

@@ -10,5 +10,9 @@ module inv_2 (A, VGND, VNB, VPB, VPWR, Y);
   output Y;
 
   assign Y = ~A;
+
+  specify
+    (A => Y) = (0.094, 0.058);
+  endspecify
 endmodule
 `endcelldefine

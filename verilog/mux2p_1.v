@@ -12,5 +12,11 @@ module mux2p_1 (A0, A1, S, VGND, VNB, VPB, VPWR, Y);
   output Y;
 
   assign Y = S ? A1 : A0;
+
+  specify
+    (A0 => Y) = (0.228, 0.359);
+    (A1 => Y) = (0.236, 0.357);
+    (S => Y) = (0.343, 0.385);
+  endspecify
 endmodule
 `endcelldefine

@@ -13,5 +13,12 @@ module xor2x_1 (A, B, VGND, VNB, VPB, VPWR, X, XN);
 
   assign X = A ^ B;
   assign XN = ~(A ^ B);
+
+  specify
+    (A => X) = (0.368, 0.299);
+    (B => X) = (0.332, 0.309);
+    (A => XN) = (0.207, 0.263);
+    (B => XN) = (0.217, 0.228);
+  endspecify
 endmodule
 `endcelldefine

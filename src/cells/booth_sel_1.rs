@@ -12,6 +12,9 @@ use crate::slice::{PortPlan, SliceSpec};
 /// while NEG is low onto F = !(S ^ NEG), and MN8 and MP8 drive PP = !F. The encoder drives ONE,
 /// TWO and ZERO one-hot and NEGB = !NEG, so no input is inverted in the cell and NEG and NEGB
 /// drive gates only.
+/// booth_enc_1 drives exactly one of ONE, TWO and ZERO high, and NEGB as NEG's complement.
+pub const LEGAL: &str = "(NEG ^ NEGB) & ((ONE & !TWO & !ZERO) | (!ONE & TWO & !ZERO) | (!ONE & !TWO & ZERO))";
+
 pub fn circuit() -> Circuit {
     Circuit::new("booth_sel_1")
         .port("NEG", Direction::Input)

@@ -24,6 +24,10 @@ pub struct CellDef {
     pub verilog: fn() -> String,
     pub class: Class,
     pub recipe: Recipe,
+    /// Each output's function in Liberty's syntax, for the characteriser.
+    pub functions: &'static [(&'static str, &'static str)],
+    /// The inputs that the cell may see, as signoff's `legal` gives them; None allows every vector.
+    pub legal: Option<&'static str>,
 }
 
 /// Benchmark work of the whole library: every stage of every unit model, in thousandths of the
@@ -38,6 +42,8 @@ pub const CELLS: &[CellDef] = &[
         verilog: tapslice::verilog,
         class: Class::WellTap,
         recipe: Recipe::Fixed(tapslice::layout),
+        functions: &[],
+        legal: None,
     },
     CellDef {
         name: "inv_2",
@@ -45,6 +51,8 @@ pub const CELLS: &[CellDef] = &[
         verilog: inv_2::verilog,
         class: Class::Core,
         recipe: Recipe::Solved(inv_2::spec),
+        functions: &[("Y", "!A")],
+        legal: None,
     },
     CellDef {
         name: "mux2p_1",
@@ -52,6 +60,8 @@ pub const CELLS: &[CellDef] = &[
         verilog: mux2p_1::verilog,
         class: Class::Core,
         recipe: Recipe::Solved(mux2p_1::spec),
+        functions: &[("Y", "(S&A1)|(!S&A0)")],
+        legal: None,
     },
     CellDef {
         name: "xor2x_1",
@@ -59,6 +69,8 @@ pub const CELLS: &[CellDef] = &[
         verilog: xor2x_1::verilog,
         class: Class::Core,
         recipe: Recipe::Solved(xor2x_1::spec),
+        functions: &[("X", "A^B"), ("XN", "!(A^B)")],
+        legal: None,
     },
     CellDef {
         name: "booth_sel_1",
@@ -66,6 +78,8 @@ pub const CELLS: &[CellDef] = &[
         verilog: booth_sel_1::verilog,
         class: Class::Core,
         recipe: Recipe::Solved(booth_sel_1::spec),
+        functions: &[("PP", "((X1&ONE)|(X0&TWO))^NEG")],
+        legal: Some(booth_sel_1::LEGAL),
     },
 ];
 
@@ -128,4 +142,15 @@ pub fn verilog_model(name: &str, ports: &[(&str, &str)], assigns: &[&str]) -> St
     }
     text.push_str("endmodule\n`endcelldefine\n");
     text
+}
+
+/// A Verilog model with a specify block of (input, output, rise ns, fall ns) paths before its end.
+pub fn with_specify(model: &str, paths: &[(String, String, f64, f64)]) -> Result<String, String> {
+    let at = model.rfind("endmodule").ok_or("the Verilog model has no endmodule")?;
+    let mut block = String::from("\n  specify\n");
+    for (input, output, rise, fall) in paths {
+        block.push_str(&format!("    ({input} => {output}) = ({rise:.3}, {fall:.3});\n"));
+    }
+    block.push_str("  endspecify\n");
+    Ok(format!("{}{}{}", &model[..at], block, &model[at..]))
 }
