@@ -66,10 +66,11 @@ cargo-test: setup
 shim-test: venv
 	$(PY) -m pytest -q -p no:cacheprovider solver/tests
 
-# the swing, keeper and corner benches' own code
+# the swing, keeper, corner and characterisation benches' own code, and the hand checks of the Liberty
 bench-test: venv
 	$(PY) -m pytest -q -p no:cacheprovider benches/tests
 	bash benches/vth_hand_run.sh build/vth_hand
+	$(PY) benches/char_check.py
 
 # swing and keeper benches at the skewed and fast corners, on signoff's extracted netlists
 corners: $(CELLS)

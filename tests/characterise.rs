@@ -18,6 +18,9 @@ if mode == "exit":
 if mode == "failed":
     print("meas tran delay trig v(in_a) val=0.9 rise=1 targ v(out_y) val=0.9 fall=LAST failed!")
     sys.exit(0)
+if mode == "unconverged":
+    print("doAnalyses: TRAN:  Timestep too small; time = 2.1e-10, timestep = 1.25e-22: trouble with node out_y")
+    sys.exit(0)
 for line in re.findall(r'echo "((?:R|L) [^=]*) = \$&\w+"', deck):
     key = line.split()[-1]
     if mode == "missing" and "delay" in key:
@@ -85,6 +88,7 @@ fn every_bad_run_fails_and_leaves_no_liberty() {
     for (mode, said) in [
         ("exit", "ngspice exited with"),
         ("failed", "failed!"),
+        ("unconverged", "Timestep too small"),
         ("missing", "ngspice printed no"),
         ("garbled", "is not a number"),
     ] {
