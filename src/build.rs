@@ -595,6 +595,12 @@ pub fn build_jobs(jobs: &[Job], out: &Path, solver: &Solver, workers: usize, com
     let mut spent: Vec<(String, i64)> = Vec::new();
     for (i, job) in jobs.iter().enumerate() {
         if broken[i] || matches!(job.plan, Plan::Search(_)) {
+            // a unit that waited on a failed one names that failure too
+            for t in (0..tasks.len()).filter(|&t| tasks[t].job == i) {
+                if let Some(Err(e)) = results[t].take() {
+                    failures.push(e);
+                }
+            }
             continue;
         }
         let written = match &job.plan {

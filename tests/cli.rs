@@ -56,6 +56,24 @@ fn failed_solve_leaves_no_views() {
 }
 
 #[test]
+fn a_waiting_unit_names_the_failure_it_waited_on() {
+    let out = scratch("waits");
+    let run = Command::new(env!("CARGO_BIN_EXE_switchslice"))
+        .args(["cell", "mux2p_1", "--out"])
+        .arg(&out)
+        .env("SWITCHSLICE_PYTHON", "/nonexistent/python")
+        .output()
+        .unwrap();
+    println!("cli: mux2p_1, whose unit 1 waits on unit 0, without a solver exits {:?}", run.status.code());
+    assert!(!run.status.success());
+    let err = String::from_utf8_lossy(&run.stderr);
+    assert!(err.contains("waits on unit 0"), "{err}");
+    assert!(err.contains("mux2p_1: unit 0") && err.contains("cannot start the solver"), "{err}");
+    assert!(files_under(&out).is_empty(), "{:?}", files_under(&out));
+    let _ = std::fs::remove_dir_all(&out);
+}
+
+#[test]
 fn unknown_option_and_solver_fail() {
     for args in [vec!["cells", "--fast"], vec!["cell", "inv_2", "--solver", "nokit"], vec!["cell"]] {
         let run = Command::new(env!("CARGO_BIN_EXE_switchslice")).args(&args).output().unwrap();
