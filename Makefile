@@ -9,7 +9,7 @@ JOBS ?= $(shell nproc)
 CELLS := cells
 APT_PACKAGES := python3-venv rsync
 
-.PHONY: all setup apt venv crate cells lib slices views test cargo-test shim-test bench-test bench-solver check-lef mag-test corners signoff signoff-slices clean
+.PHONY: all setup apt venv crate cells lib slices views test cargo-test shim-test bench-test bench-solver check-lef tile-check mag-test corners signoff signoff-slices clean
 
 all: setup cells lib
 
@@ -33,9 +33,10 @@ $(VENV)/.done: solver/requirements.txt
 crate:
 	$(CARGO) build --release --locked
 
-# cells: every view of every cell into build/
+# cells: every view of every cell into build/, then the arrays tiled from them
 cells: setup
 	SWITCHSLICE_PYTHON=$(PY) $(SWITCHSLICE) cells --out build --jobs $(JOBS)
+	$(SWITCHSLICE) tile array4 --out build
 
 # lib: Liberty at every corner of the limits and Verilog with specify delays, from signoff's extraction
 lib: $(CELLS)
@@ -58,7 +59,7 @@ views: cells lib
 # the crate's tests and the library build run side by side, and the second pass reuses that build
 test: setup
 	$(MAKE) --no-print-directory -j2 cargo-test cells
-	$(MAKE) --no-print-directory CELLS= lib shim-test bench-test check-lef mag-test corners signoff-slices signoff
+	$(MAKE) --no-print-directory CELLS= lib shim-test bench-test check-lef tile-check mag-test corners signoff-slices signoff
 
 cargo-test: setup
 	$(CARGO) test --release --locked
@@ -84,6 +85,12 @@ bench-solver: setup
 # the crate's own LEF size and rail check, in place of signoff's size item
 check-lef: $(CELLS)
 	$(SWITCHSLICE) check-lef --out build
+
+# the tiling check on every cell and array, and the library's optima against the committed ones
+tile-check: $(CELLS)
+	$(SWITCHSLICE) check --out build
+	$(PY) -m pytest -q -p no:cacheprovider tests/test_optimum_check.py
+	$(PY) tests/optimum_check.py
 
 # every .mag read by Magic gives back the crate's GDS
 mag-test: $(CELLS)

@@ -32,9 +32,10 @@ First review
        edge. The control column is mirrored, and mac8 ends at bit 8 with no
        tap.
      - The template tests in ``cargo test`` (an odd group between taps
-       fails, a 3-bit edge group passes). The rail-net rule of
-       ``switchslice check`` and LVS of array4 and mac8 will cover the
-       tiling, and are not built yet.
+       fails, a 3-bit edge group passes), the rail-net rule of
+       ``switchslice check`` with a one-column group between two taps that
+       fails (``tests/cases/tiling/one_column_group.json``), and signoff's
+       DRC and LVS of array4, which pass. mac8 is not built yet.
    * - 2
      - high
      - The macro's Liberty was to be swept like a cell's. With 118 arcs and
@@ -77,24 +78,28 @@ First review
      - Ports are met1 pads, two via1 sites of different nets lie two tracks
        apart, and the model keeps in-cell met1 clear of the pads.
      - The model's pad and ct.2 families, with signoff's drc and abutment of
-       inv_2 and tapslice, which pass in ``make test``. The via1 site rule of
-       ``switchslice check`` and the DRC of array4 are not built yet.
+       every cell, the via1 site rule of ``switchslice check`` in cells and
+       between neighbouring instances (``tests/cases/tiling/via1_diagonal.json``
+       fails), and signoff's DRC of array4, whose met2 lines land a via1 on
+       every joined pad. All pass in ``make test``.
    * - 6
      - medium
      - A two-unit cell has substrate at both ends. Placed on an odd unit, its
        substrate band meets the n-well band of the cell below.
      - A cell of even height starts on an even unit, and the tiler pads with
        a one-unit fill.
-     - The band-parity rule of ``switchslice check``, with a two-unit cell on
-       an odd unit that must fail. Not built yet.
+     - The band-parity rule of ``switchslice check``, with mux2p_1 on unit 1
+       (``tests/cases/tiling/even_on_odd_unit.json``), which fails. The tiler
+       refuses such a plan, and array4 needs no padding.
    * - 7
      - medium
      - The tiling check was to fail any well or implant edge inside a cell,
        but the band line lies inside every unit.
      - The legal edges are the cell borders, the band line and the implant
        gap edges.
-     - A test cell with its n-well edge 0.005 um off the band line, in
-       ``switchslice check``. Not built yet.
+     - ``switchslice check``, with a cell whose n-well edge sits 0.005 um off
+       the band line (``tests/cases/tiling/nwell_off_band.json``), which
+       fails, and the clean library, which passes.
    * - 8
      - medium
      - The routed block held the macro netlist alone, so signoff's routed
@@ -126,7 +131,10 @@ First review
        went uncaught.
      - The planted fault drops the mcon spacing family (ct.2).
      - ct.2 is its own family in the model emitter. The ``[[fault]]`` entry
-       and the test that the patched optimum differs are not built yet.
+       ``mcon_spacing_dropped`` fails signoff's drc (two mcons 0.19 um apart
+       in booth_sel_1 and xor2x_1), and ``mcon_spacing_dropped_optimum`` runs
+       ``tests/optimum_check.py`` on the patched library, which fails because
+       mux2p_1's unit 1 balance falls from 1,259 to 1,006.
 
 The reviewers also checked the latch-up distance, which the template tests in
 ``cargo test`` now cover (N = 6 passes, N = 7 fails, and an edge group reach of

@@ -10,4 +10,6 @@ pub mod model;
 pub mod rules;
 pub mod slice;
 pub mod template;
+pub mod tilecheck;
+pub mod tile;
 pub mod writers;

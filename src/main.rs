@@ -13,7 +13,9 @@ const USAGE: &str = "usage: switchslice cell NAME [--out DIR] [--solver cp-sat|z
        switchslice model NAME [--units K] [--unit U]
        switchslice model --case FILE [--units K] [--unit U]
        switchslice char [--out DIR] [--jobs N] [--netlists DIR] [--limits FILE]
+       switchslice tile NAME [--out DIR]
        switchslice check-lef [--out DIR]
+       switchslice check [--out DIR]
        switchslice list";
 
 fn run(args: &[String]) -> Result<(), String> {
@@ -114,10 +116,12 @@ fn run(args: &[String]) -> Result<(), String> {
             print_model(&spec, unit)
         }
         ["char"] => switchslice::characterise::run(cells::CELLS, &netlists, &limits, &out, jobs),
+        ["tile", name] => switchslice::tile::tile(switchslice::tile::find(name)?, &out),
         ["check-lef"] => {
             let names: Vec<&str> = cells::CELLS.iter().map(|c| c.name).collect();
             switchslice::lefcheck::check_build(&out, &names)
         }
+        ["check"] => switchslice::tilecheck::run(&out),
         ["list"] => {
             for def in cells::CELLS {
                 println!("{}", def.name);

@@ -344,3 +344,14 @@ fn every_refused_placement_is_infeasible_in_the_model() {
     }
     let _ = std::fs::remove_dir_all(&dir);
 }
+
+#[test]
+fn signoff_is_told_the_legal_inputs_that_the_characteriser_uses() {
+    println!("cli: booth_sel_1 and array4 carry booth_sel_1's legal inputs in signoff/switchslice.toml");
+    let config = std::fs::read_to_string(concat!(env!("CARGO_MANIFEST_DIR"), "/signoff/switchslice.toml")).unwrap();
+    let line = format!("legal = \"{}\"", switchslice::cells::booth_sel_1::LEGAL);
+    for cell in ["booth_sel_1", "array4"] {
+        let entry = config.split("[[cell]]").find(|e| e.contains(&format!("name = \"{cell}\""))).expect("a [[cell]] entry");
+        assert!(entry.contains(&line), "{cell}: {entry}");
+    }
+}

@@ -42,6 +42,8 @@ target/release/switchslice cases tests/cases/slices/twounit_*.json --jobs 2 --ou
 target/release/switchslice gap mux2p_1          # whole cell against its unit models
 target/release/switchslice case tests/cases/bench/mux2p_1.json   # placement search
 target/release/switchslice char --jobs 8        # Liberty and specify delays from build/extracted
+target/release/switchslice tile array4          # the 4-bit array from the cells in build/
+target/release/switchslice check                # the tiling check on every cell and array in build/
 ```
 
 Each cell module states its height, the place of every finger, its pin plan
@@ -74,7 +76,9 @@ only when every view is made, so a failed build leaves no half-written cell.
 corner, and rewrites the Verilog models with specify delays from the typical
 corner; its ngspice runs stay in `build/char`. `make views` copies the LEF,
 Verilog and Liberty views to the committed `lef/`, `verilog/` and `lib/`
-folders.
+folders. `make cells` also tiles `array4` (views in `build/gds`, `build/lef`,
+`build/spice`, `build/verilog` and its placement record in `build/array`),
+and `make test` runs `switchslice check` on every cell and array.
 
 The cross-check with z3 (`--solver z3`) is for confirming an optimum; committed
 views always come from CP-SAT.
