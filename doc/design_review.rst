@@ -1120,3 +1120,96 @@ needing less than 0.70 V). Its findings are below with their status.
        552 transitions, up to 1.72 ns at ss -40 C before MN3 was lvt.
      - Open. The vectors stay in the comparison bench's energy figures
        (``brief:bench:compare``).
+
+Review of the fa_1 plan
+-----------------------
+
+A study for this change counted fa_1 as the plan describes it, built from
+instances of the xor2x_1 and mux2p_1 circuits unchanged: 33 fingers on 19
+gate columns, which five units cannot hold (a counting argument and an
+exhaustive placement search) and six units can. Its schematic ran every
+transition of the 8 input states at six corners (worst 2.00 ns, CO, slow
+nfet and fast pfet at -40 C). A six-unit placement was accepted by the
+crate's plan checks, but two of its six unit models were INFEASIBLE under the
+scripted crossing plan. One reviewer saw only the plan, the locked limits,
+the references and this change, and ran schematic-level decks of its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 38 50
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix or status
+   * - 67
+     - high
+     - Six units is twice the plan's limit for a central cell, and the
+       66.6 um2 tile is 3.33 times the kit's fa_1 (20.02 um2), outside the
+       template's stated price of 1.3 to 2 times.
+     - Accepted: the six-unit fa_1 is not built. fa_1 stays on the pending
+       list until the plan's height rule is amended for it.
+   * - 68
+     - medium
+     - No check depends on fa_1's schematic instantiating the other cells
+       unchanged, so the rule only forces two duplicate inverters (five
+       units become six).
+     - Open with fa_1. The proposed wording is "built in the xor2x_1 and
+       mux2p_1 circuit styles, complements shared", without inv_2.
+   * - 69
+     - high
+     - A purpose-built transmission-gate adder (inverters on A, B, P and CI,
+       three transmission-gate muxes, two output inverters) is 24 fingers on
+       12 columns, fits four units and not three, has no lvt device, keeper
+       or reduced-swing node, and settled every transition at six corners
+       (worst 442 ps, CO, ss -40 C, against 769 ps for the kit's fa_1 on the
+       same bench).
+     - Open. The four-unit placement of the review meets the slot and width
+       rules; its routing by the unit models is the next step of fa_1.
+   * - 70
+     - medium
+     - fa_1's height sets the array of central cells (12 units with a
+       four-unit fa_1, 14 with six) and the low-group column of mac8, whose
+       stacks the plan does not state.
+     - Open with mac8. array4 stacks booth_sel_1, inv_2, mux2p_1 and xor2x_1
+       in 8 units with no padding; fa_1 is to be added at an even unit.
+   * - 71
+     - high
+     - CI and CO on different met2 rows would need met3, which the template
+       does not have, and one met2 row cannot carry the ripple across
+       mirrored columns.
+     - Open. fa_1's pin plan must give CI and CO pads on two shared met2
+       rows in one unit, so the tiler carries the ripple on met2 alone.
+   * - 72
+     - medium
+     - The worst case of the study was a skewed corner, outside the signoff
+       corners, and the kit's model file names its skewed sections the wrong
+       way round.
+     - Covered for the drawn cells: ``make corners`` names each skewed
+       section by measured device current (``benches/review/drive.spice``)
+       and runs the swing and keeper benches of mux2p_1 and booth_sel_1 at
+       both skewed corners at -40 C. fa_1 will join it if it has a
+       reduced-swing node.
+   * - 73
+     - medium
+     - No energy was compared. At tt the transmission-gate adder took 53.2 fJ
+       a transition on average, driven by kit inverters, against 44.9 fJ for
+       the kit's fa_1.
+     - Open. Mean energy on one driven bench is to be compared for the
+       candidates before fa_1's composition is fixed.
+   * - 74
+     - high
+     - The input-class imbalance study has no stated arc set, aggregation,
+       sum classes or corners, and single-input arcs give an empty parallel
+       class. The mux-style adder's sum ratio is 0.81 by the mean and 1.04
+       by the worst delay.
+     - Open with the study (``brief:study:fa_imbalance``). The definitions
+       proposed by the review are to be written into ``doc/spec.rst`` with
+       the bench.
+   * - 75
+     - low
+     - The six-unit height was proposed before its unit models had solved,
+       and no cell taller than three units has been through the lone-cell
+       DRC.
+     - Accepted: a height is taken only once every unit model is OPTIMAL,
+       and fa_1's lone-cell DRC is the first item of its drawing.
