@@ -64,3 +64,12 @@ unit models came from a balance stage that re-routed VPWR over both units.
 booth_sel_1 is 47,962 long (its three units and four crossing edges). The
 library run that gave its rows spent 41,817 thousandths of work in 36.3 s of
 wall time with 4 jobs, which is the committed `LIBRARY_WORK`.
+
+## Array of the central cells
+
+`array4` (`switchslice tile array4`) is four bit columns between two tap
+columns, 19.04 by 21.76 um, 424.76 um2 by signoff's figure
+(`array4.area_um2` of `signoff run signoff/switchslice.toml` at the commit
+that adds the tiler). Each column stacks booth_sel_1, inv_2, mux2p_1 and
+xor2x_1 in 8 units with no padding; the two tap columns take 2 x 1.36 um of
+the width, 14% of the array. fa_1 is not in it yet.
