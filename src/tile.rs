@@ -4,7 +4,7 @@ use crate::circuit::Direction;
 use crate::template::{BIT_PITCH, TAP_WIDTH, UNIT};
 use chrono::NaiveDate;
 use gds21::{GdsBoundary, GdsDateTimes, GdsElement, GdsLibrary, GdsPoint, GdsStrans, GdsStruct, GdsStructRef, GdsTextElem, GdsUnits};
-use serde::Serialize;
+use serde::{Deserialize, Serialize};
 use std::collections::BTreeMap;
 use std::path::Path;
 
@@ -47,7 +47,9 @@ pub const ARRAYS: &[ArrayPlan] = &[ArrayPlan {
     ],
 }];
 
-#[derive(Clone, Debug, Serialize)]
+/// One placed instance of an array record: the lower-left corner of its box, and mirrors applied
+/// inside the box.
+#[derive(Clone, Debug, Serialize, Deserialize)]
 pub struct Instance {
     pub name: String,
     pub cell: String,
@@ -60,8 +62,10 @@ pub struct Instance {
     pub column: i64,
 }
 
-#[derive(Clone, Debug, Serialize)]
-pub struct Record {
+/// The placement record of an array, which the tiler writes to `array/NAME.json` and the tiling
+/// check reads.
+#[derive(Clone, Debug, Serialize, Deserialize)]
+pub struct ArrayRecord {
     pub name: String,
     pub width_nm: i64,
     pub height_nm: i64,
@@ -378,7 +382,7 @@ pub fn tile(plan: &ArrayPlan, out: &Path) -> Result<(), String> {
     std::fs::write(out.join("lef").join(format!("{}.lef", plan.name)), lef(plan.name, width, height, &lef_pins)).map_err(|e| e.to_string())?;
     std::fs::write(out.join("spice").join(format!("{}.spice", plan.name)), spice(plan.name, &ports, &instances, &nets, &views)).map_err(|e| e.to_string())?;
     std::fs::write(out.join("verilog").join(format!("{}.v", plan.name)), verilog(plan.name, &ports, &instances, &nets, &views)).map_err(|e| e.to_string())?;
-    let record = Record { name: plan.name.into(), width_nm: width, height_nm: height, units, instances };
+    let record = ArrayRecord { name: plan.name.into(), width_nm: width, height_nm: height, units, instances };
     let json = serde_json::to_string_pretty(&record).map_err(|e| e.to_string())?;
     std::fs::write(out.join("array").join(format!("{}.json", plan.name)), json + "\n").map_err(|e| e.to_string())?;
     println!("switchslice: {}: {} instances, {} by {} um, views written to {}", plan.name, record.instances.len(), width as f64 / 1000.0, height as f64 / 1000.0, out.display());

@@ -10,7 +10,6 @@ use crate::writers::lef::Class;
 use gds21::{GdsElement, GdsLibrary};
 use lef21::{LefGeometry, LefLibrary, LefShape};
 use rust_decimal::prelude::ToPrimitive;
-use serde::Deserialize;
 use std::collections::{BTreeMap, BTreeSet};
 use std::path::Path;
 
@@ -49,28 +48,7 @@ impl CellView {
     }
 }
 
-/// One array record, as the tiler writes it to `array/NAME.json`.
-#[derive(Clone, Debug, Deserialize)]
-pub struct ArrayRecord {
-    pub name: String,
-    pub width_nm: i64,
-    pub height_nm: i64,
-    pub units: i64,
-    pub instances: Vec<Instance>,
-}
-
-#[derive(Clone, Debug, Deserialize)]
-pub struct Instance {
-    pub name: String,
-    pub cell: String,
-    pub x_nm: i64,
-    pub y_nm: i64,
-    pub mirror_x: bool,
-    pub mirror_y: bool,
-    pub unit: i64,
-    pub units: i64,
-    pub column: i64,
-}
+pub use crate::tile::{ArrayRecord, Instance};
 
 fn nm(value: &rust_decimal::Decimal) -> Result<i64, String> {
     let scaled = value * rust_decimal::Decimal::from(1000);
