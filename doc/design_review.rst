@@ -1164,8 +1164,18 @@ the references and this change, and ran schematic-level decks of its own.
        or reduced-swing node, and settled every transition at six corners
        (worst 442 ps, CO, ss -40 C, against 769 ps for the kit's fa_1 on the
        same bench).
-     - Open. The four-unit placement of the review meets the slot and width
-       rules; its routing by the unit models is the next step of fa_1.
+     - Open. The adder at four units, with the output pfets at the band's
+       widest 0.84 um, settled every transition at the six corners in a
+       schematic-level run for this change (worst 570 ps, S, ss -40 C). In
+       the unit models, with each supply site beside its own rail, the units
+       of the A column and inverters on A and B, of the AN column and
+       inverters on P and CI, and of the S mux reached OPTIMAL (19,387,
+       27,547 and 24,488, the last after 209,628 thousandths of work), and
+       the unit of the CO mux was INFEASIBLE under every boundary plan,
+       pin rows and orientation of its inverter tried, where AN and CIN swap
+       sides between the bands beside P, PN and CI passing through. The
+       next plans to try put the CO mux last and split its n and p fingers
+       over more slots.
    * - 70
      - medium
      - fa_1's height sets the array of central cells (12 units with a
