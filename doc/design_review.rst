@@ -1173,9 +1173,10 @@ the references and this change, and ran schematic-level decks of its own.
        27,547 and 24,488, the last after 209,628 thousandths of work), and
        the unit of the CO mux was INFEASIBLE under every boundary plan,
        pin rows and orientation of its inverter tried, where AN and CIN swap
-       sides between the bands beside P, PN and CI passing through. The
-       next plans to try put the CO mux last and split its n and p fingers
-       over more slots.
+       sides between the bands beside P, PN and CI passing through. One
+       plan with the CO mux in the last unit and the S mux below it left
+       both mux units INFEASIBLE. The next plans to try split the muxes' n
+       and p fingers over more slots.
    * - 70
      - medium
      - fa_1's height sets the array of central cells (12 units with a
