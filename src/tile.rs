@@ -108,42 +108,6 @@ fn text(layer: (i16, i16), name: &str, x: i64, y: i64) -> GdsElement {
     GdsElement::GdsTextElem(GdsTextElem { string: name.into(), layer: layer.0, texttype: layer.1, xy: GdsPoint::new(x as i32, y as i32), ..Default::default() })
 }
 
-fn nm(text: &str) -> Result<i64, String> {
-    let value: f64 = text.parse().map_err(|_| format!("cannot read the LEF number {text:?}"))?;
-    Ok((value * 1000.0).round() as i64)
-}
-
-/// Pins of a LEF macro: each pin's RECTs, by pin name, read from the text the crate writes.
-fn lef_pins(text: &str) -> Result<(i64, i64, BTreeMap<String, Vec<[i64; 4]>>), String> {
-    let size = text
-        .lines()
-        .find_map(|l| l.trim().strip_prefix("SIZE "))
-        .ok_or("the LEF has no SIZE")?;
-    let words: Vec<&str> = size.split_whitespace().collect();
-    if words.len() < 3 || words[1] != "BY" {
-        return Err(format!("cannot read the LEF SIZE {size:?}"));
-    }
-    let (width, height) = (nm(words[0])?, nm(words[2].trim_end_matches(';'))?);
-    let mut pins = BTreeMap::new();
-    let mut current: Option<String> = None;
-    for line in text.lines() {
-        let line = line.trim();
-        if let Some(name) = line.strip_prefix("PIN ") {
-            current = Some(name.trim().to_string());
-        } else if line.starts_with("END ") && current.as_deref() == line.strip_prefix("END ").map(str::trim) {
-            current = None;
-        } else if let (Some(pin), Some(rect)) = (&current, line.strip_prefix("RECT ")) {
-            let n: Vec<&str> = rect.trim_end_matches(';').split_whitespace().collect();
-            if n.len() != 4 {
-                return Err(format!("cannot read the LEF RECT {rect:?}"));
-            }
-            let r = [nm(n[0])?, nm(n[1])?, nm(n[2])?, nm(n[3])?];
-            pins.entry(pin.clone()).or_insert_with(Vec::new).push(r);
-        }
-    }
-    Ok((width, height, pins))
-}
-
 fn load(cell: &str, views: &Path) -> Result<CellView, String> {
     let def = crate::cells::find(cell)?;
     let circuit = (def.circuit)();
@@ -151,21 +115,13 @@ fn load(cell: &str, views: &Path) -> Result<CellView, String> {
     let library = GdsLibrary::load(&gds_path).map_err(|e| format!("{cell}: cannot read {}: {e:?}", gds_path.display()))?;
     let gds = library.structs.into_iter().find(|s| s.name == cell).ok_or(format!("{cell}: {} holds no struct {cell}", gds_path.display()))?;
     let lef_path = views.join("lef").join(format!("{cell}.lef"));
-    let lef = std::fs::read_to_string(&lef_path).map_err(|e| format!("{cell}: cannot read {}: {e}", lef_path.display()))?;
-    let (width, height, pins) = lef_pins(&lef).map_err(|e| format!("{cell}: {e}"))?;
+    let ((width, height), (signals, supplies)) = crate::tilecheck::read_lef(&lef_path, cell)?;
     let mut pads = Vec::new();
-    let mut rails = Vec::new();
-    for port in &circuit.ports {
-        let rects = pins.get(&port.name).ok_or(format!("{cell}: the LEF has no pin {}", port.name))?;
-        for r in rects {
-            let pad = Pad { port: port.name.clone(), rect: *r };
-            match port.direction {
-                Direction::Input | Direction::Output => pads.push(pad),
-                _ if port.name == "VPWR" || port.name == "VGND" => rails.push(pad),
-                _ => {}
-            }
-        }
+    for port in circuit.ports.iter().filter(|p| matches!(p.direction, Direction::Input | Direction::Output)) {
+        let (_, rects) = signals.iter().find(|(name, _)| *name == port.name).ok_or(format!("{cell}: the LEF has no pin {}", port.name))?;
+        pads.extend(rects.iter().map(|r| Pad { port: port.name.clone(), rect: [r.x0, r.y0, r.x1, r.y1] }));
     }
+    let rails = supplies.iter().map(|(name, r)| Pad { port: name.clone(), rect: [r.x0, r.y0, r.x1, r.y1] }).collect();
     let ports = circuit.ports.iter().map(|p| (p.name.clone(), p.direction)).collect();
     Ok(CellView { width, height, gds, pads, rails, ports })
 }
@@ -474,16 +430,5 @@ mod tests {
         assert_eq!(place(r, &i(false, false), 4080, 2720), [1100, 2200, 1300, 2500]);
         assert_eq!(place(r, &i(true, false), 4080, 2720), [1000 + 3780, 2200, 1000 + 3980, 2500]);
         assert_eq!(place(r, &i(false, true), 4080, 2720), [1100, 2000 + 2220, 1300, 2000 + 2520]);
-    }
-
-    #[test]
-    fn lef_pins_are_read_and_bad_sizes_refused() {
-        println!("test: the LEF reader takes SIZE and RECTs, and refuses a garbled SIZE");
-        let text = "MACRO a\n  SIZE 4.08 BY 2.72 ;\n  PIN A\n    PORT\n      LAYER met1 ;\n        RECT 0.38 1.03 0.64 1.35 ;\n    END\n  END A\nEND a\n";
-        let (w, h, pins) = lef_pins(text).unwrap();
-        assert_eq!((w, h), (4080, 2720));
-        assert_eq!(pins["A"], vec![[380, 1030, 640, 1350]]);
-        assert!(lef_pins("MACRO a\n  SIZE 4.08 2.72 ;\n").is_err());
-        assert!(lef_pins("MACRO a\n").is_err());
     }
 }
