@@ -1224,3 +1224,100 @@ the references and this change, and ran schematic-level decks of its own.
        DRC.
      - Accepted: a height is taken only once every unit model is OPTIMAL,
        and fa_1's lone-cell DRC is the first item of its drawing.
+
+Review of the four-unit fa_1 and the carry ripple
+-------------------------------------------------
+
+The change put to review: fa_1 becomes the transmission-gate adder of finding
+69 (24 fingers, inverters on A, B, P and CI, three transmission-gate
+multiplexers, two output inverters), four units tall, with the plan's height
+rule reading "k = 1 to 3 for the central cells but fa_1, which is 4 units
+tall"; the two multiplexer units sit at the cell's ends; odd columns place
+fa_1 rotated by 180 degrees, and its pin plan puts CI on row r and CO on row
+31 - r, so one column's CO and the next column's CI meet on one met2 row;
+array4 stacks fa_1 on units 8 to 11 and chains CO of column i to CI of column
+i + 1. One reviewer saw only the plan, the locked limits, the references and
+the change, and ran schematic decks of its own (a 4-bit ripple of the adder
+and of sky130_fd_sc_hd__fa_1, driven by sky130_fd_sc_hd__inv_1 with 10 fF
+loads, at tt 25 C 1.80 V and ss -40 C 1.60 V, 186 vectors, and a pin
+capacitance deck at tt). No layout, extraction or ff corner was part of the
+review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 38 50
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix or status
+   * - 76
+     - high
+     - The rotation makes every rail edge between fa_1 columns meet the
+       other cell's edge at the mirrored height, which could put rail
+       contacts, licons or diffusions of the two sides at different
+       heights (licon.2, ct.2, diff/tap.3).
+     - Checked by array4's DRC. The template's edge rules hold for any two
+       cells beside each other, not only mirror images: rail contacts sit
+       only on rows 2, 4 and 6 of a unit, and rotation maps local row j of
+       unit u onto local row j of unit 3 - u, so contacts of the two sides
+       coincide or lie 0.68 um apart; the site tracks keep every diffusion
+       0.34 um or more from the edge. signoff drc passed on array4 with
+       rotated fa_1 in columns 1 and 3 (development machine, this change).
+       No symmetry rule was added.
+   * - 77
+     - medium
+     - CO glitches to full swing when A rises at B = 0 and CI = 0 (1511 mV
+       at tt, 1456 mV at ss), because AN reaches CON through XC before P
+       and PN move the select; the glitch ripples to CO3.
+     - Open, and stated in ``doc/spec.rst``. The cell is not made glitch-free:
+       a static majority carry needs five more gate columns than a unit
+       pair holds. The vector is to go into the comparison bench
+       (``brief:bench:compare``), so the energy figure carries it.
+   * - 78
+     - medium
+     - B loads 6.02 fF at A = 0 and 1.64 fF at A = 1; CI 4.71 and 1.64 fF;
+       one capacitance taken in an arbitrary state can be 3.7 times low.
+     - Fixed in the characteriser: each input's capacitance is now the
+       largest, over the pairs of vectors that move it, of the mean of its
+       two edges (``largest_pair_mean`` in ``src/characterise/mod.rs``, with
+       a test in both orders). The driver fixture for pins that reach
+       sources stays open as before.
+   * - 79
+     - low
+     - OC drives the 10 fF array port in 133 to 136 ps (tt); in mac8 the
+       low group's carry out drives four mux2p_1 selects and about 16 um of
+       met2.
+     - Open with mac8: the carry out of bit 3 reaches the carry-select line
+       through buf_4.
+   * - 80
+     - medium
+     - Lines of the plan still describe fa_1 as built from the other
+       cells, price the pass cells at 1.3 to 2 times the kit's cells, and
+       say only that odd columns are mirrored in x.
+     - Fixed in ``doc/spec.rst``, which carries the project's plan: the
+       fa_1 circuit, the height exception, the rotation and fa_1's area
+       ratio (44.39 um2 against 20.02 um2, 2.22). The shared plan file is
+       not the project's to edit.
+   * - 81
+     - low
+     - The four-unit cell and the rotated orientation are not covered by
+       the lone-cell and tiling checks.
+     - fa_1 went through signoff's lone-cell drc, lvs and abutment. The
+       LEF already carries SYMMETRY X Y. The tiler refuses to rotate a cell
+       of odd height (test in ``src/tile.rs``), and the tiling check read
+       array4 with the rotated instances. No DEF is written yet (mac8).
+   * - 82
+     - low
+     - The ripple row is left open and constrains the macro.
+     - Fixed in the pin plan: CO on row 2 track 10 and CI on row 29 track 2,
+       so the carry runs on cell rows 2 and 29 of fa_1's units. mac8 must
+       keep those rows free of other via1 in the carry's path.
+   * - 83
+     - low
+     - The change describes the nets between units wrongly.
+     - Fixed: the placement drawn puts XP's gate column on A and on AN in
+       unit 1 with the A inverter, and the B, CI and P inverters in unit 2,
+       so edge 0 carries AN, CIN, P and PN, edge 1 carries P, BN, B, CIN and
+       PN, and edge 2 carries CI, CIN, P and PN; the boundary plan in
+       ``src/cells/fa_1.rs`` lists them.

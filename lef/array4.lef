@@ -5,7 +5,7 @@ DIVIDERCHAR "/" ;
 MACRO array4
   CLASS BLOCK ;
   ORIGIN 0 0 ;
-  SIZE 19.04 BY 21.76 ;
+  SIZE 19.04 BY 32.64 ;
   PIN NEG
     DIRECTION INPUT ;
     USE SIGNAL ;
@@ -438,16 +438,128 @@ MACRO array4
         RECT 15.68 20.41 15.94 20.73 ;
     END
   END xor2x_1_XN_3
+  PIN fa_1_A_0
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met1 ;
+        RECT 4.46 25.85 4.72 26.17 ;
+    END
+  END fa_1_A_0
+  PIN fa_1_B_0
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met1 ;
+        RECT 3.78 26.19 4.04 26.51 ;
+    END
+  END fa_1_B_0
+  PIN fa_1_CI_0
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met1 ;
+        RECT 2.08 31.63 2.34 31.95 ;
+    END
+  END fa_1_CI_0
+  PIN fa_1_S_0
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met1 ;
+        RECT 3.78 30.95 4.04 31.27 ;
+    END
+  END fa_1_S_0
+  PIN fa_1_A_1
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met1 ;
+        RECT 6.16 28.23 6.42 28.55 ;
+    END
+  END fa_1_A_1
+  PIN fa_1_B_1
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met1 ;
+        RECT 6.84 27.89 7.1 28.21 ;
+    END
+  END fa_1_B_1
+  PIN fa_1_S_1
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met1 ;
+        RECT 6.84 23.13 7.1 23.45 ;
+    END
+  END fa_1_S_1
+  PIN fa_1_A_2
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met1 ;
+        RECT 12.62 25.85 12.88 26.17 ;
+    END
+  END fa_1_A_2
+  PIN fa_1_B_2
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met1 ;
+        RECT 11.94 26.19 12.2 26.51 ;
+    END
+  END fa_1_B_2
+  PIN fa_1_S_2
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met1 ;
+        RECT 11.94 30.95 12.2 31.27 ;
+    END
+  END fa_1_S_2
+  PIN fa_1_A_3
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met1 ;
+        RECT 14.32 28.23 14.58 28.55 ;
+    END
+  END fa_1_A_3
+  PIN fa_1_B_3
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met1 ;
+        RECT 15 27.89 15.26 28.21 ;
+    END
+  END fa_1_B_3
+  PIN fa_1_CO_3
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met1 ;
+        RECT 13.98 31.63 14.24 31.95 ;
+    END
+  END fa_1_CO_3
+  PIN fa_1_S_3
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met1 ;
+        RECT 15 23.13 15.26 23.45 ;
+    END
+  END fa_1_S_3
   PIN VGND
     DIRECTION INOUT ;
     USE GROUND ;
     PORT
       LAYER met1 ;
-        RECT 0 0 0.24 21.76 ;
-        RECT 1.12 0 1.6 21.76 ;
-        RECT 9.28 0 9.76 21.76 ;
-        RECT 17.44 0 17.92 21.76 ;
-        RECT 18.8 0 19.04 21.76 ;
+        RECT 0 0 0.24 32.64 ;
+        RECT 1.12 0 1.6 32.64 ;
+        RECT 9.28 0 9.76 32.64 ;
+        RECT 17.44 0 17.92 32.64 ;
+        RECT 18.8 0 19.04 32.64 ;
     END
   END VGND
   PIN VPWR
@@ -455,19 +567,19 @@ MACRO array4
     USE POWER ;
     PORT
       LAYER met1 ;
-        RECT 0.44 0 0.92 21.76 ;
-        RECT 5.2 0 5.68 21.76 ;
-        RECT 13.36 0 13.84 21.76 ;
-        RECT 18.12 0 18.6 21.76 ;
+        RECT 0.44 0 0.92 32.64 ;
+        RECT 5.2 0 5.68 32.64 ;
+        RECT 13.36 0 13.84 32.64 ;
+        RECT 18.12 0 18.6 32.64 ;
     END
   END VPWR
   OBS
     LAYER li1 ;
-      RECT 0 0 19.04 21.76 ;
+      RECT 0 0 19.04 32.64 ;
     LAYER met1 ;
-      RECT 0 0 19.04 21.76 ;
+      RECT 0 0 19.04 32.64 ;
     LAYER met2 ;
-      RECT 0 0 19.04 21.76 ;
+      RECT 0 0 19.04 32.64 ;
   END
 END array4
 

@@ -681,8 +681,8 @@ pub fn build_jobs(jobs: &[Job], out: &Path, solver: &Solver, workers: usize, com
 }
 
 /// Build one library cell.
-pub fn build_cell(def: &CellDef, out: &Path, solver: &Solver) -> Result<(), String> {
-    build_jobs(&[Job::of(def)], out, solver, 1, None)
+pub fn build_cell(def: &CellDef, out: &Path, solver: &Solver, workers: usize) -> Result<(), String> {
+    build_jobs(&[Job::of(def)], out, solver, workers, None)
 }
 
 /// Build every library cell, checking the work against the library's committed total.

@@ -5,7 +5,7 @@ use std::process::ExitCode;
 use switchslice::build::{build_cell, build_jobs, Job, Solver};
 use switchslice::cells;
 
-const USAGE: &str = "usage: switchslice cell NAME [--out DIR] [--solver cp-sat|z3]
+const USAGE: &str = "usage: switchslice cell NAME [--out DIR] [--jobs N] [--solver cp-sat|z3]
        switchslice cells [--out DIR] [--jobs N]
        switchslice case FILE [--out DIR] [--units K] [--solver cp-sat|z3]
        switchslice cases FILE... [--out DIR] [--jobs N] [--total-work N]
@@ -85,7 +85,7 @@ fn run(args: &[String]) -> Result<(), String> {
     match words.as_slice() {
         ["cell", name] => {
             let def = cells::find(name)?;
-            build_cell(def, &out, &solver)
+            build_cell(def, &out, &solver, jobs)
         }
         ["cells"] => switchslice::build::build_cells(cells::CELLS, &out, &solver, jobs, cells::LIBRARY_WORK),
         ["model", name] if case.is_none() => {

@@ -31,12 +31,18 @@ pub struct ArrayPlan {
     pub stack: &'static [(&'static str, i64)],
     /// (cell, port) joined across every column
     pub joined: &'static [(&'static str, &'static str)],
+    /// Cells of even height that odd columns place rotated by 180 degrees (mirrored in x and y),
+    /// so that a chain's two ports meet on one met2 row in every pair of neighbouring columns.
+    pub rotated: &'static [&'static str],
+    /// (cell, output, input): the output of column i joined to the input of column i + 1 on met2;
+    /// the input of column 0 and the output of the last column stay ports of their columns.
+    pub chained: &'static [(&'static str, &'static str, &'static str)],
 }
 
 pub const ARRAYS: &[ArrayPlan] = &[ArrayPlan {
     name: "array4",
     bits: 4,
-    stack: &[("booth_sel_1", 0), ("inv_2", 3), ("mux2p_1", 4), ("xor2x_1", 6)],
+    stack: &[("booth_sel_1", 0), ("inv_2", 3), ("mux2p_1", 4), ("xor2x_1", 6), ("fa_1", 8)],
     joined: &[
         ("booth_sel_1", "NEG"),
         ("booth_sel_1", "NEGB"),
@@ -45,6 +51,8 @@ pub const ARRAYS: &[ArrayPlan] = &[ArrayPlan {
         ("booth_sel_1", "ZERO"),
         ("mux2p_1", "S"),
     ],
+    rotated: &["fa_1"],
+    chained: &[("fa_1", "CO", "CI")],
 }];
 
 /// One placed instance of an array record: the lower-left corner of its box, and mirrors applied
@@ -158,6 +166,32 @@ fn sref(i: &Instance, width: i64, height: i64) -> GdsElement {
     })
 }
 
+/// Mirrors of a cell `height` units tall starting on unit `first` in a column: odd columns are
+/// mirrored in x, a cell of odd height on an odd unit is mirrored in y, and a rotated cell is also
+/// mirrored in y in odd columns, which keeps its bands only when its height is even.
+fn orientation(height: i64, first: i64, column: i64, rotated: bool) -> Result<(bool, bool), String> {
+    if rotated && height % 2 == 1 {
+        return Err(format!("{height} units tall, and only a cell of even height keeps its bands when rotated"));
+    }
+    Ok((column % 2 == 1, (height % 2 == 1 && first % 2 == 1) || (rotated && column % 2 == 1)))
+}
+
+/// The inner net of a chain that a cell's port in one column joins: the output of column i and
+/// the input of column i + 1 are one net, named after the output; the chain's two ends are ports.
+fn chain_net(plan: &ArrayPlan, cell: &str, port: &str, column: i64) -> Option<String> {
+    plan.chained.iter().find_map(|&(c, output, input)| {
+        if c != cell {
+            None
+        } else if port == output && column + 1 < plan.bits {
+            Some(column_port(cell, output, column))
+        } else if port == input && column > 0 {
+            Some(column_port(cell, output, column - 1))
+        } else {
+            None
+        }
+    })
+}
+
 /// Array port name of a cell's port in one column.
 fn column_port(cell: &str, port: &str, column: i64) -> String {
     format!("{cell}_{port}_{column}")
@@ -207,14 +241,16 @@ pub fn tile(plan: &ArrayPlan, out: &Path) -> Result<(), String> {
                 return Err(format!("{}: {cell} overlaps another cell at unit {u}", plan.name));
             }
         }
+        let rotated = plan.rotated.contains(&cell);
         for column in 0..plan.bits {
+            let (mirror_x, mirror_y) = orientation(height, first, column, rotated).map_err(|e| format!("{}: {cell}: {e}", plan.name))?;
             instances.push(Instance {
                 name: format!("x_c{column}_{cell}"),
                 cell: cell.into(),
                 x_nm: TAP_WIDTH + column * BIT_PITCH,
                 y_nm: first * UNIT,
-                mirror_x: column % 2 == 1,
-                mirror_y: height % 2 == 1 && first % 2 == 1,
+                mirror_x,
+                mirror_y,
                 unit: first,
                 units: height,
                 column,
@@ -264,6 +300,33 @@ pub fn tile(plan: &ArrayPlan, out: &Path) -> Result<(), String> {
         lef_pins.push((port.to_string(), "met2", direction, vec![line]));
     }
 
+    // each chain joins one column's output pad to the next column's input pad on their shared row
+    for &(cell, output, input) in plan.chained {
+        let view = views.get(cell).ok_or(format!("{}: the chain names {cell}, which is not in the stack", plan.name))?;
+        let pad_of = |port: &str, column: i64| -> Result<[i64; 4], String> {
+            let i = instances.iter().find(|i| i.cell == cell && i.column == column).expect("every column holds the cell");
+            let pads: Vec<[i64; 4]> = view.pads.iter().filter(|p| p.port == port).map(|p| place(p.rect, i, view.width, view.height)).collect();
+            match pads.as_slice() {
+                [one] => Ok(*one),
+                _ => Err(format!("{}: {cell} has no single pad for {port}", plan.name)),
+            }
+        };
+        for column in 0..plan.bits - 1 {
+            let (from, to) = (pad_of(output, column)?, pad_of(input, column + 1)?);
+            let y = (from[1] + from[3]) / 2;
+            if (to[1] + to[3]) / 2 != y {
+                return Err(format!("{}: {cell} {output} of column {column} and {input} of column {} do not share a met2 row", plan.name, column + 1));
+            }
+            let xs = [(from[0] + from[2]) / 2, (to[0] + to[2]) / 2];
+            let (left, right) = (xs[0].min(xs[1]), xs[0].max(xs[1]));
+            top.elems.push(boundary(MET2, [left - MET2_PAD_X / 2, y - MET2_WIDTH / 2, right + MET2_PAD_X / 2, y + MET2_WIDTH / 2]));
+            for x in xs {
+                top.elems.push(boundary(VIA1_LAYER, [x - VIA1 / 2, y - VIA1 / 2, x + VIA1 / 2, y + VIA1 / 2]));
+                top.elems.push(boundary(MET2, [x - MET2_PAD_X / 2, y - MET2_PAD_Y / 2, x + MET2_PAD_X / 2, y + MET2_PAD_Y / 2]));
+            }
+        }
+    }
+
     // every other signal pad is a port of its column, and every rail piece a supply
     let mut nets: BTreeMap<String, BTreeMap<String, String>> = BTreeMap::new();
     let mut supply_rects: BTreeMap<&'static str, Vec<[i64; 4]>> = BTreeMap::new();
@@ -275,12 +338,12 @@ pub fn tile(plan: &ArrayPlan, out: &Path) -> Result<(), String> {
                 "VPWR" | "VPB" => "VPWR".to_string(),
                 "VGND" | "VNB" => "VGND".to_string(),
                 p if plan.joined.contains(&(i.cell.as_str(), p)) => p.to_string(),
-                p => column_port(&i.cell, p, i.column),
+                p => chain_net(plan, &i.cell, p, i.column).unwrap_or_else(|| column_port(&i.cell, p, i.column)),
             };
             map.insert(port.clone(), net);
         }
         for pad in &view.pads {
-            if plan.joined.contains(&(i.cell.as_str(), pad.port.as_str())) {
+            if plan.joined.contains(&(i.cell.as_str(), pad.port.as_str())) || chain_net(plan, &i.cell, &pad.port, i.column).is_some() {
                 continue;
             }
             let r = place(pad.rect, i, view.width, view.height);
@@ -421,6 +484,31 @@ pub fn find(name: &str) -> Result<&'static ArrayPlan, String> {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn only_a_cell_of_even_height_is_rotated_in_odd_columns() {
+        println!("test: a rotated four-unit cell is mirrored in x and y in odd columns only; a rotated three-unit cell is refused");
+        assert_eq!(orientation(4, 8, 0, true), Ok((false, false)));
+        assert_eq!(orientation(4, 8, 1, true), Ok((true, true)));
+        assert_eq!(orientation(4, 8, 1, false), Ok((true, false)));
+        assert_eq!(orientation(1, 3, 2, false), Ok((false, true)));
+        assert!(orientation(3, 0, 1, true).is_err());
+        assert!(orientation(1, 3, 0, true).is_err());
+    }
+
+    #[test]
+    fn a_chain_joins_each_output_to_the_next_columns_input() {
+        println!("test: CO of column i and CI of column i + 1 are one inner net; CI of column 0 and CO of the last column stay ports");
+        let plan = find("array4").unwrap();
+        assert_eq!(chain_net(plan, "fa_1", "CO", 0), Some("fa_1_CO_0".into()));
+        assert_eq!(chain_net(plan, "fa_1", "CI", 1), Some("fa_1_CO_0".into()));
+        assert_eq!(chain_net(plan, "fa_1", "CO", 2), Some("fa_1_CO_2".into()));
+        assert_eq!(chain_net(plan, "fa_1", "CI", 3), Some("fa_1_CO_2".into()));
+        assert_eq!(chain_net(plan, "fa_1", "CI", 0), None);
+        assert_eq!(chain_net(plan, "fa_1", "CO", 3), None);
+        assert_eq!(chain_net(plan, "fa_1", "S", 1), None);
+        assert_eq!(chain_net(plan, "mux2p_1", "CO", 1), None);
+    }
 
     #[test]
     fn placed_rectangles_follow_each_mirror() {

@@ -6,7 +6,7 @@ use std::path::{Path, PathBuf};
 use std::process::Command;
 use std::sync::OnceLock;
 
-const CELLS: [&str; 5] = ["tapslice", "inv_2", "mux2p_1", "xor2x_1", "booth_sel_1"];
+const CELLS: [&str; 6] = ["tapslice", "inv_2", "mux2p_1", "xor2x_1", "booth_sel_1", "fa_1"];
 
 fn scratch(name: &str) -> PathBuf {
     let dir = std::env::temp_dir().join(format!("switchslice-tilecheck-{name}-{}", std::process::id()));

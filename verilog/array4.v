@@ -1,5 +1,5 @@
 // array4, structural, written by switchslice tile
-module array4 (NEG, NEGB, ONE, TWO, ZERO, S, booth_sel_1_PP_0, booth_sel_1_X0_0, booth_sel_1_X1_0, booth_sel_1_PP_1, booth_sel_1_X0_1, booth_sel_1_X1_1, booth_sel_1_PP_2, booth_sel_1_X0_2, booth_sel_1_X1_2, booth_sel_1_PP_3, booth_sel_1_X0_3, booth_sel_1_X1_3, inv_2_A_0, inv_2_Y_0, inv_2_A_1, inv_2_Y_1, inv_2_A_2, inv_2_Y_2, inv_2_A_3, inv_2_Y_3, mux2p_1_A0_0, mux2p_1_A1_0, mux2p_1_Y_0, mux2p_1_A0_1, mux2p_1_A1_1, mux2p_1_Y_1, mux2p_1_A0_2, mux2p_1_A1_2, mux2p_1_Y_2, mux2p_1_A0_3, mux2p_1_A1_3, mux2p_1_Y_3, xor2x_1_A_0, xor2x_1_B_0, xor2x_1_X_0, xor2x_1_XN_0, xor2x_1_A_1, xor2x_1_B_1, xor2x_1_X_1, xor2x_1_XN_1, xor2x_1_A_2, xor2x_1_B_2, xor2x_1_X_2, xor2x_1_XN_2, xor2x_1_A_3, xor2x_1_B_3, xor2x_1_X_3, xor2x_1_XN_3, VGND, VPWR);
+module array4 (NEG, NEGB, ONE, TWO, ZERO, S, booth_sel_1_PP_0, booth_sel_1_X0_0, booth_sel_1_X1_0, booth_sel_1_PP_1, booth_sel_1_X0_1, booth_sel_1_X1_1, booth_sel_1_PP_2, booth_sel_1_X0_2, booth_sel_1_X1_2, booth_sel_1_PP_3, booth_sel_1_X0_3, booth_sel_1_X1_3, inv_2_A_0, inv_2_Y_0, inv_2_A_1, inv_2_Y_1, inv_2_A_2, inv_2_Y_2, inv_2_A_3, inv_2_Y_3, mux2p_1_A0_0, mux2p_1_A1_0, mux2p_1_Y_0, mux2p_1_A0_1, mux2p_1_A1_1, mux2p_1_Y_1, mux2p_1_A0_2, mux2p_1_A1_2, mux2p_1_Y_2, mux2p_1_A0_3, mux2p_1_A1_3, mux2p_1_Y_3, xor2x_1_A_0, xor2x_1_B_0, xor2x_1_X_0, xor2x_1_XN_0, xor2x_1_A_1, xor2x_1_B_1, xor2x_1_X_1, xor2x_1_XN_1, xor2x_1_A_2, xor2x_1_B_2, xor2x_1_X_2, xor2x_1_XN_2, xor2x_1_A_3, xor2x_1_B_3, xor2x_1_X_3, xor2x_1_XN_3, fa_1_A_0, fa_1_B_0, fa_1_CI_0, fa_1_S_0, fa_1_A_1, fa_1_B_1, fa_1_S_1, fa_1_A_2, fa_1_B_2, fa_1_S_2, fa_1_A_3, fa_1_B_3, fa_1_CO_3, fa_1_S_3, VGND, VPWR);
   input NEG;
   input NEGB;
   input ONE;
@@ -54,6 +54,20 @@ module array4 (NEG, NEGB, ONE, TWO, ZERO, S, booth_sel_1_PP_0, booth_sel_1_X0_0,
   input xor2x_1_B_3;
   output xor2x_1_X_3;
   output xor2x_1_XN_3;
+  input fa_1_A_0;
+  input fa_1_B_0;
+  input fa_1_CI_0;
+  output fa_1_S_0;
+  input fa_1_A_1;
+  input fa_1_B_1;
+  output fa_1_S_1;
+  input fa_1_A_2;
+  input fa_1_B_2;
+  output fa_1_S_2;
+  input fa_1_A_3;
+  input fa_1_B_3;
+  output fa_1_CO_3;
+  output fa_1_S_3;
   inout VGND;
   inout VPWR;
 
@@ -73,4 +87,8 @@ module array4 (NEG, NEGB, ONE, TWO, ZERO, S, booth_sel_1_PP_0, booth_sel_1_X0_0,
   xor2x_1 x_c1_xor2x_1 (.A(xor2x_1_A_1), .B(xor2x_1_B_1), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .X(xor2x_1_X_1), .XN(xor2x_1_XN_1));
   xor2x_1 x_c2_xor2x_1 (.A(xor2x_1_A_2), .B(xor2x_1_B_2), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .X(xor2x_1_X_2), .XN(xor2x_1_XN_2));
   xor2x_1 x_c3_xor2x_1 (.A(xor2x_1_A_3), .B(xor2x_1_B_3), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .X(xor2x_1_X_3), .XN(xor2x_1_XN_3));
+  fa_1 x_c0_fa_1 (.A(fa_1_A_0), .B(fa_1_B_0), .CI(fa_1_CI_0), .CO(fa_1_CO_0), .S(fa_1_S_0), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR));
+  fa_1 x_c1_fa_1 (.A(fa_1_A_1), .B(fa_1_B_1), .CI(fa_1_CO_0), .CO(fa_1_CO_1), .S(fa_1_S_1), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR));
+  fa_1 x_c2_fa_1 (.A(fa_1_A_2), .B(fa_1_B_2), .CI(fa_1_CO_1), .CO(fa_1_CO_2), .S(fa_1_S_2), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR));
+  fa_1 x_c3_fa_1 (.A(fa_1_A_3), .B(fa_1_B_3), .CI(fa_1_CO_2), .CO(fa_1_CO_3), .S(fa_1_S_3), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR));
 endmodule

@@ -1,6 +1,7 @@
 // Cell registry
 
 pub mod booth_sel_1;
+pub mod fa_1;
 pub mod inv_2;
 pub mod mux2p_1;
 pub mod tapslice;
@@ -33,7 +34,7 @@ pub struct CellDef {
 /// Benchmark work of the whole library: every stage of every unit model, in thousandths of the
 /// solver's deterministic time, from the run named in `reports/solver.md`. `make` fails when the
 /// library spends more than twice this.
-pub const LIBRARY_WORK: i64 = 41_817;
+pub const LIBRARY_WORK: i64 = 141_953;
 
 pub const CELLS: &[CellDef] = &[
     CellDef {
@@ -80,6 +81,15 @@ pub const CELLS: &[CellDef] = &[
         recipe: Recipe::Solved(booth_sel_1::spec),
         functions: &[("PP", "((X1&ONE)|(X0&TWO))^NEG")],
         legal: Some(booth_sel_1::LEGAL),
+    },
+    CellDef {
+        name: "fa_1",
+        circuit: fa_1::circuit,
+        verilog: fa_1::verilog,
+        class: Class::Core,
+        recipe: Recipe::Solved(fa_1::spec),
+        functions: &[("CO", "(A&B)|(A&CI)|(B&CI)"), ("S", "A^B^CI")],
+        legal: None,
     },
 ];
 

@@ -380,21 +380,22 @@ fn tables(cell: &Cell, corner: &Corner, sweeps: &[(Change, Sweep)], leaks: &[(Ve
         });
     }
 
-    // pin capacitance: charge over swing, both edges of every pair that moves the pin, at the first point
+    // pin capacitance: charge over swing at the first point, the mean of both edges of each pair
+    // that moves the pin, and the largest over those pairs, since a pass input's load follows the
+    // side state (design review finding 78)
     let mut capacitance = BTreeMap::new();
     for (p, pin) in logic.inputs.iter().enumerate() {
-        let mut values = Vec::new();
+        let mut edges = Vec::new();
         for (pair, sweep) in sweeps {
             if pair.moved.contains(&p) {
-                for d in 0..2 {
-                    values.push(sweep.get(&format!("{d} 0 0 charge_{pin}"))?.abs() / vdd * 1e12);
+                let mut both = [0.0; 2];
+                for (d, value) in both.iter_mut().enumerate() {
+                    *value = sweep.get(&format!("{d} 0 0 charge_{pin}"))?.abs() / vdd * 1e12;
                 }
+                edges.push((both[0], both[1]));
             }
         }
-        if values.is_empty() {
-            return Err(format!("no run moves {pin}, so it has no capacitance"));
-        }
-        capacitance.insert(pin.clone(), values.iter().sum::<f64>() / values.len() as f64);
+        capacitance.insert(pin.clone(), largest_pair_mean(&edges).ok_or(format!("no run moves {pin}, so it has no capacitance"))?);
     }
 
     let leakage = leaks.iter().map(|(v, watts)| (v.clone(), watts * 1e9)).collect();
@@ -420,9 +421,24 @@ fn mean_tables(tables: &[Table]) -> Table {
     out
 }
 
+/// The largest mean of the two edges over the pairs that move a pin; None when no pair moves it.
+fn largest_pair_mean(edges: &[(f64, f64)]) -> Option<f64> {
+    edges.iter().map(|(a, b)| (a + b) / 2.0).fold(None, |best, v| Some(best.map_or(v, |b: f64| b.max(v))))
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn pin_capacitance_is_the_largest_side_state() {
+        println!("test: a pin's capacitance is the largest pair mean, in either order; no pair gives none");
+        let (small, large) = ((1.0, 2.0), (6.0, 5.0));
+        assert_eq!(largest_pair_mean(&[small, large]), Some(5.5));
+        assert_eq!(largest_pair_mean(&[large, small]), Some(5.5));
+        assert_eq!(largest_pair_mean(&[small]), Some(1.5));
+        assert_eq!(largest_pair_mean(&[]), None);
+    }
 
     #[test]
     fn corners_are_read_from_the_limits() {

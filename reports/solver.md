@@ -18,6 +18,29 @@ booth_sel_1's three unit models (2,162, 4,032, and 7,255 and 83 thousandths)
 the eight models spend 41,817 thousandths, the committed `LIBRARY_WORK`, in
 36.3 s of wall time with 4 jobs (`switchslice cells --jobs 4` at the commit
 that redraws booth_sel_1).
+fa_1's four unit models (`switchslice cell fa_1 --jobs 4` on the development
+machine, at the commit that draws fa_1) all reached OPTIMAL in both stages:
+
+| Unit | Fingers | Nets | Variables | Constraints | Root bound | length | balance | Wall (s) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| 0 | 6 | 8 | 17,617 | 23,505 | 25,847 | OPTIMAL 29,932 / 5,864 / 60,382 | OPTIMAL 1,280 / 15 / 25 | 89.9 |
+| 1 | 6 | 9 | 20,535 | 27,181 | 24,827 | OPTIMAL 29,589 / 5,196 / 28,223 | none | 65.1 |
+| 2 | 6 | 8 | 19,566 | 25,901 | 27,890 | OPTIMAL 32,991 / 633 / 4,756 | none | 10.2 |
+| 3 | 6 | 8 | 17,598 | 23,478 | 22,786 | OPTIMAL 25,851 / 1,030 / 6,750 | none | 16.1 |
+
+Each stage shows its objective, conflicts and work. The four models spent
+100,136 thousandths in 90.8 s of wall time with 4 jobs, and the length of the
+cell is 124,143. With them the library's committed `LIBRARY_WORK` is
+141,953. fa_1's gap to a whole-cell optimum is not proved: a whole-cell run of
+the four units with the crossings free found no route in 1,200 s with 6
+workers. The plan's crossings came from whole-cell runs of units 0 and 1 and
+of units 2 and 3 with the nets of edge 1 as ports (191 s and 485 s with 4
+workers to a first route), and from unit models over the layers of edge 1 and
+the joining units of the supply crossings; unit 0 took 89.9 s only once CO's
+track was fixed at the track of that optimum (the same model with CO's track
+free had not finished after 300 s). `make bench-solver` was not rerun, so its
+tables hold no fa_1 row.
+
 mux2p_1's unit 1 waits for unit 0, because its balance stage measures a
 VPWR path that comes from unit 0. The figures per unit model are those of the
 table below, which `make bench-solver` repeated to the conflict.
