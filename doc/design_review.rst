@@ -1147,15 +1147,18 @@ the references and this change, and ran schematic-level decks of its own.
      - Six units is twice the plan's limit for a central cell, and the
        66.6 um2 tile is 3.33 times the kit's fa_1 (20.02 um2), outside the
        template's stated price of 1.3 to 2 times.
-     - Accepted: the six-unit fa_1 is not built. fa_1 stays on the pending
-       list until the plan's height rule is amended for it.
+     - Accepted: the six-unit fa_1 is not built. The height rule of
+       ``doc/spec.rst`` now allows fa_1 four units, after the review of the
+       four-unit change (findings 76 to 83), and fa_1 is the four-unit
+       adder of finding 69.
    * - 68
      - medium
      - No check depends on fa_1's schematic instantiating the other cells
        unchanged, so the rule only forces two duplicate inverters (five
        units become six).
-     - Open with fa_1. The proposed wording is "built in the xor2x_1 and
-       mux2p_1 circuit styles, complements shared", without inv_2.
+     - Fixed: fa_1 is described on its own in ``doc/spec.rst``, three
+       transmission-gate multiplexers with every complement made once; no
+       instance of another cell's circuit is kept.
    * - 69
      - high
      - A purpose-built transmission-gate adder (inverters on A, B, P and CI,
@@ -1164,33 +1167,28 @@ the references and this change, and ran schematic-level decks of its own.
        or reduced-swing node, and settled every transition at six corners
        (worst 442 ps, CO, ss -40 C, against 769 ps for the kit's fa_1 on the
        same bench).
-     - Open. The adder at four units, with the output pfets at the band's
-       widest 0.84 um, settled every transition at the six corners in a
-       schematic-level run for this change (worst 570 ps, S, ss -40 C). In
-       the unit models, with each supply site beside its own rail, the units
-       of the A column and inverters on A and B, of the AN column and
-       inverters on P and CI, and of the S mux reached OPTIMAL (19,387,
-       27,547 and 24,488, the last after 209,628 thousandths of work), and
-       the unit of the CO mux was INFEASIBLE under every boundary plan,
-       pin rows and orientation of its inverter tried, where AN and CIN swap
-       sides between the bands beside P, PN and CI passing through. One
-       plan with the CO mux in the last unit and the S mux below it left
-       both mux units INFEASIBLE. The next plans to try split the muxes' n
-       and p fingers over more slots.
+     - Fixed: fa_1 is this adder, four units tall, with the two
+       multiplexer units at the cell's ends so that no net passes through
+       one (the plans with a multiplexer unit between the others left it
+       INFEASIBLE). Every unit model reached OPTIMAL (``reports/solver.md``),
+       and fa_1 passes signoff's drc, lvs, pex, abutment, logic, liberty and
+       arcs on the development machine at the commit that draws it.
    * - 70
      - medium
      - fa_1's height sets the array of central cells (12 units with a
        four-unit fa_1, 14 with six) and the low-group column of mac8, whose
        stacks the plan does not state.
-     - Open with mac8. array4 stacks booth_sel_1, inv_2, mux2p_1 and xor2x_1
-       in 8 units with no padding; fa_1 is to be added at an even unit.
+     - Fixed for array4: fa_1 stands on units 8 to 11 above the other four
+       cells, 12 units with no padding. mac8's stacks are open with mac8.
    * - 71
      - high
      - CI and CO on different met2 rows would need met3, which the template
        does not have, and one met2 row cannot carry the ripple across
        mirrored columns.
-     - Open. fa_1's pin plan must give CI and CO pads on two shared met2
-       rows in one unit, so the tiler carries the ripple on met2 alone.
+     - Fixed another way: odd columns hold fa_1 rotated by 180 degrees, and
+       CO (row 2) and CI (row 29) sum to the cell's top row, so one column's
+       CO meets the next column's CI on one met2 row, with even-to-odd and
+       odd-to-even carries on two rows (findings 76 and 82).
    * - 72
      - medium
      - The worst case of the study was a skewed corner, outside the signoff
@@ -1199,8 +1197,8 @@ the references and this change, and ran schematic-level decks of its own.
      - Covered for the drawn cells: ``make corners`` names each skewed
        section by measured device current (``benches/review/drive.spice``)
        and runs the swing and keeper benches of mux2p_1 and booth_sel_1 at
-       both skewed corners at -40 C. fa_1 will join it if it has a
-       reduced-swing node.
+       both skewed corners at -40 C. fa_1 as drawn has no reduced-swing
+       node, so it has no row there.
    * - 73
      - medium
      - No energy was compared. At tt the transmission-gate adder took 53.2 fJ
@@ -1222,8 +1220,9 @@ the references and this change, and ran schematic-level decks of its own.
      - The six-unit height was proposed before its unit models had solved,
        and no cell taller than three units has been through the lone-cell
        DRC.
-     - Accepted: a height is taken only once every unit model is OPTIMAL,
-       and fa_1's lone-cell DRC is the first item of its drawing.
+     - Accepted and done: all four unit models reached OPTIMAL before the
+       height was taken, and signoff's lone-cell drc and abutment passed on
+       fa_1.
 
 Review of the four-unit fa_1 and the carry ripple
 -------------------------------------------------

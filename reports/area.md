@@ -1,7 +1,7 @@
 # Cell area
 
 Every cell is one bit pitch (4.08 um) wide and one to three units (2.72 um
-each) tall, so a two-unit cell's tile is 22.195 um2 and a three-unit cell's
+each) tall, fa_1 four, so a two-unit cell's tile is 22.195 um2 and a three-unit cell's
 33.293 um2. The kit's areas are the SIZE of
 sky130_fd_sc_hd cells in the kit's LEF, and their device counts are the
 transistors of the kit's SPICE netlists. The tile areas are the
@@ -13,6 +13,7 @@ development machine at the commit that adds this report.
 | mux2p_1 | 9 (5 + 4) | 22.195 | mux2_1 | 12 | 11.26 | 1.97 |
 | xor2x_1 | 12 (6 + 6) | 22.195 | xor2_1 plus xnor2_1 | 20 | 17.52 | 1.27 |
 | booth_sel_1 | 14 (8 + 6) | 33.293 | a22o_1 plus xor2_1 | 20 | 17.52 | 1.90 |
+| fa_1 | 24 (12 + 12) | 44.390 | fa_1 | 28 | 20.02 | 2.22 |
 
 Both pass-transistor cells take two units because a unit holds four gate
 columns. mux2p_1 has five nfet fingers, more than one band's four slots, and
@@ -27,6 +28,13 @@ gate net (`doc/spec.rst`). It also takes ZERO and NEGB from booth_enc_1, which
 the kit's a22o_1 and xor2_1 do not need, so the encoder's two extra lines and
 their drivers count against it in the macro, not here. Its figure is from
 signoff's run on the development machine at the commit that redraws it.
+fa_1 takes four units for twelve gate columns of sixteen: each
+transmission-gate multiplexer carries its data on its outer sites, so the
+output inverter beside it, whose fingers are wider, needs an empty slot
+between them, and each multiplexer with its inverter fills a unit. It has
+four fewer devices than the kit's fa_1 and is 2.22 times its area; its
+figure is from signoff's run on the development machine at the commit that
+draws it.
 
 ## Solver figures
 
@@ -68,8 +76,9 @@ wall time with 4 jobs, which is the committed `LIBRARY_WORK`.
 ## Array of the central cells
 
 `array4` (`switchslice tile array4`) is four bit columns between two tap
-columns, 19.04 by 21.76 um, 424.76 um2 by signoff's figure
+columns, 19.04 by 32.64 um, 637.13 um2 by signoff's figure
 (`array4.area_um2` of `signoff run signoff/switchslice.toml` at the commit
-that adds the tiler). Each column stacks booth_sel_1, inv_2, mux2p_1 and
-xor2x_1 in 8 units with no padding; the two tap columns take 2 x 1.36 um of
-the width, 14% of the array. fa_1 is not in it yet.
+that draws fa_1). Each column stacks booth_sel_1, inv_2, mux2p_1, xor2x_1
+and fa_1 in 12 units with no padding; the two tap columns take 2 x 1.36 um of
+the width, 14% of the array. Before fa_1 it was 19.04 by 21.76 um (424.76
+um2).

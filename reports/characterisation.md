@@ -27,6 +27,12 @@ and leakage). The whole library took 143.3 s of wall time with 8 jobs while
 another ngspice check ran beside it, and 108.6 s with 7 jobs on a quieter
 machine. The CI budget of 10 minutes on 8 cores is met.
 
+With fa_1 (13 processes a corner: 12 pairs and leakage; its capacitance is
+now the largest side state's, design review finding 78) the library is 180
+processes, which took 199.0 s of wall time with 7 jobs on the development
+machine at the commit that draws fa_1, while signoff ran beside it. The
+tables above are from the run before fa_1.
+
 ## Sign-off
 
 `signoff run signoff/switchslice.toml` at the same commit passed logic (31 of
