@@ -112,6 +112,14 @@ fn boundary(layer: (i16, i16), r: [i64; 4]) -> GdsElement {
     })
 }
 
+/// A via1 on a port pad centred at (x, y), with its met2 landing.
+fn landing(x: i64, y: i64) -> [GdsElement; 2] {
+    [
+        boundary(VIA1_LAYER, [x - VIA1 / 2, y - VIA1 / 2, x + VIA1 / 2, y + VIA1 / 2]),
+        boundary(MET2, [x - MET2_PAD_X / 2, y - MET2_PAD_Y / 2, x + MET2_PAD_X / 2, y + MET2_PAD_Y / 2]),
+    ]
+}
+
 fn text(layer: (i16, i16), name: &str, x: i64, y: i64) -> GdsElement {
     GdsElement::GdsTextElem(GdsTextElem { string: name.into(), layer: layer.0, texttype: layer.1, xy: GdsPoint::new(x as i32, y as i32), ..Default::default() })
 }
@@ -290,9 +298,8 @@ pub fn tile(plan: &ArrayPlan, out: &Path) -> Result<(), String> {
         let (left, right) = (*xs.iter().min().unwrap(), *xs.iter().max().unwrap());
         let line = [left - MET2_PAD_X / 2, y - MET2_WIDTH / 2, right + MET2_PAD_X / 2, y + MET2_WIDTH / 2];
         top.elems.push(boundary(MET2, line));
-        for x in &xs {
-            top.elems.push(boundary(VIA1_LAYER, [x - VIA1 / 2, y - VIA1 / 2, x + VIA1 / 2, y + VIA1 / 2]));
-            top.elems.push(boundary(MET2, [x - MET2_PAD_X / 2, y - MET2_PAD_Y / 2, x + MET2_PAD_X / 2, y + MET2_PAD_Y / 2]));
+        for &x in &xs {
+            top.elems.extend(landing(x, y));
         }
         top.elems.push(boundary(MET2_PIN, line));
         top.elems.push(text(MET2_LABEL, port, (left + right) / 2, y));
@@ -321,8 +328,7 @@ pub fn tile(plan: &ArrayPlan, out: &Path) -> Result<(), String> {
             let (left, right) = (xs[0].min(xs[1]), xs[0].max(xs[1]));
             top.elems.push(boundary(MET2, [left - MET2_PAD_X / 2, y - MET2_WIDTH / 2, right + MET2_PAD_X / 2, y + MET2_WIDTH / 2]));
             for x in xs {
-                top.elems.push(boundary(VIA1_LAYER, [x - VIA1 / 2, y - VIA1 / 2, x + VIA1 / 2, y + VIA1 / 2]));
-                top.elems.push(boundary(MET2, [x - MET2_PAD_X / 2, y - MET2_PAD_Y / 2, x + MET2_PAD_X / 2, y + MET2_PAD_Y / 2]));
+                top.elems.extend(landing(x, y));
             }
         }
     }
